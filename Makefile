@@ -1,11 +1,20 @@
 # Vasil-count
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/vasil_count.toml
+SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
 RTL := rtl/adc_logic.sv rtl/conversion_control.sv rtl/decimator.sv
 PYTHON ?= python3
 
-.PHONY: all rtl adc logic slice test clean
+.PHONY: all python rtl layout adc logic slice crossings offset200 test clean
 
-all: rtl adc
+all: python rtl adc
+
+# Python packages, installed for the interpreter that the benches call
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 rtl: build/rtl/adc_logic_cosim.vvp
 
@@ -13,19 +22,57 @@ build/rtl/adc_logic_cosim.vvp: $(RTL) tb/adc_logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# main job: one 8-bit conversion at each input, typical corner, transistors
-adc: rtl
-	signoff sim signoff/vasil_count.toml adc8 --corner typical
+# drawn cells, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-logic:
+layout: build/layout/ota.gds build/layout/integrator.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/ota.tcl </dev/null
+	test -s $@
+
+build/layout/integrator.gds: layout/integrator.tcl build/layout/ota.gds
+	rm -f $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/integrator.tcl </dev/null
+	test -s $@
+
+# crossings and the long offset run, outside CI
+crossings: python rtl layout
+	$(PYTHON) analysis/crossings.py
+
+offset200: python layout
+	signoff sim $(MAIN_CONFIG) ota_offset --corner typical --schematic --samples 200 -j 4 \
+	    --out build/offset200 > build/offset200.log; status=$$?; cat build/offset200.log; exit $$status
+
+# main job: one 8-bit conversion at each input, typical corner, transistors
+adc: python rtl layout
+	signoff sim $(MAIN_CONFIG) adc8 --corner typical
+
+logic: python
 	$(PYTHON) analysis/logic.py
 
-slice: rtl
-	signoff sim signoff/vasil_count.toml adc_slice --corner typical
+slice: python rtl layout
+	signoff sim $(MAIN_CONFIG) adc_slice --corner typical
 
-test: rtl
+# The drawn cells' configurations are light, so they run beside the main one.
+test: python rtl layout
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	status=0; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	signoff run -j 7 $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ SENSOR_RESISTANCE = 2e3
 SENSOR_NOISE_DENSITY = 30e-9
 SAMPLING_CAPACITANCE = 0.5e-12
 DEFAULT_SEED = 1
-RETRY_MAX_STEP = 1e-9
+RETRY_MAX_STEPS = (3e-9, 1e-9)
 VVP = ROOT / "build" / "rtl" / "adc_logic_cosim.vvp"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -195,13 +195,16 @@ def main(argv=None):
     write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop)
     returncode, text = run_ngspice(folder, "ngspice.log")
     retries = 0
-    if returncode != 0 and "Timestep too small" in text:
-        # The PSP devices now and then stall the 4 ns-step run. The same run with a
-        # 1 ns maximum step is the answer, and both logs are kept.
-        retries = 1
+    # A run now and then stalls while the comparator regenerates, at a point set by
+    # the step history. Another maximum step passes it, so the run is repeated with
+    # 3 ns (about the same cost) and then 1 ns, and every log is kept.
+    for max_step in RETRY_MAX_STEPS:
+        if returncode == 0 or "Timestep too small" not in text:
+            break
+        retries += 1
         write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
-                  max_step=RETRY_MAX_STEP)
-        returncode, text = run_ngspice(folder, "ngspice_retry.log")
+                  max_step=max_step)
+        returncode, text = run_ngspice(folder, f"ngspice_retry{retries}.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     if returncode != 0:
         raise BenchError(f"ngspice exited with {returncode}")

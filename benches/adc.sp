@@ -51,8 +51,8 @@ xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_b
 
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run
 * time, so it is set back to 7. Without a 4 ns maximum step, two runs in five
-* stopped with "timestep too small" in the up-shifters or the comparator. About one
-* run in twelve still stops, and analysis/adc.py then reruns it with 1 ns.
+* stopped with "timestep too small" in the up-shifters or the comparator. A few runs
+* still stop, and analysis/adc.py then reruns them with 3 ns and then 1 ns.
 .option xtrtol=7 reltol=1e-3
 
 .control

@@ -1,5 +1,9 @@
 Vasil-count integrator loop gain in each phase by double injection
 
+.include circuits/sampler.sp
+.include circuits/dac.sp
+.include circuits/comparator.sp
+
 .param vdd=3.3
 .param vin_fraction=0.5
 .param state=1

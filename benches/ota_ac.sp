@@ -30,6 +30,7 @@ xc_sample1 plate 0 cap_cmim w=12.86u l=12.86u
 xc_sample2 plate 0 cap_cmim w=12.86u l=12.86u
 r_plate plate 0 1e9
 xcomparator out vcm strobe comparator_bit comparator_bit_b vdda 0 comparator
+.include circuits/comparator.sp
 
 *** test circuit ***
 

@@ -13,6 +13,7 @@ xc_load4 out 0 cap_cmim w=12.86u l=12.86u
 xc_load5 out 0 cap_cmim w=12.86u l=12.86u
 xc_load6 out 0 cap_cmim w=12.86u l=12.86u
 xcomparator out vcm strobe comparator_bit comparator_bit_b vdda 0 comparator
+.include circuits/comparator.sp
 
 *** test circuit ***
 

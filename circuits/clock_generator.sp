@@ -3,8 +3,10 @@
 + phase2 phase2_b phase2_late phase2_late_b reset reset_b strobe vdda vddd vss
 
 * clock complement at vddd
-xclock_inv_p clock_b clock vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 $ wide, sees only vddd of gate drive
-xclock_inv_n clock_b clock vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum L
+* Thin-oxide devices, because an hv PMOS at ss and -40 C has almost no gate drive
+* from 1.08 V and its slow, shallow edge stalled the whole-ADC runs.
+xclock_inv_p clock_b clock vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ lv, full drive at 1.08 V
+xclock_inv_n clock_b clock vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lv, full drive at 1.08 V
 
 * clock up-shifter
 * The pull-downs are sized at ss, -40 C, 3.6 V and 1.08 V, where the PMOS loads are
@@ -75,8 +77,8 @@ xstrobe_p strobe strobe_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ comparator c
 xstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ comparator clock
 
 * reset complement at vddd
-xreset_inv_p integrator_reset_b integrator_reset vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 $ wide, sees only vddd of gate drive
-xreset_inv_n integrator_reset_b integrator_reset vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum L
+xreset_inv_p integrator_reset_b integrator_reset vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ lv, as the clock inverter
+xreset_inv_n integrator_reset_b integrator_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lv, as the clock inverter
 
 * reset up-shifter
 xreset_pull reset_shifted_b integrator_reset vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter

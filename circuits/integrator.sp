@@ -33,9 +33,4 @@ xp_top_sum top phase2_b sum vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel char
 * reset gate across Ci
 xn_reset sum reset feedback vss sg13_hv_nmos w=1u l=0.45u ng=1  $ 4 clocks to clear Ci
 xp_reset sum reset_b feedback vdda sg13_hv_pmos w=1.2u l=0.4u ng=1
-
-* estimated wire loads
-c_wire_sum sum vss 10f  $ estimated wire load
-c_wire_top top vss 5f  $ estimated wire load
-c_wire_feedback feedback vss 60f  $ estimated wire load, with the MIM bottom-plate parasitic
 .ends integrator

@@ -49,10 +49,4 @@ xp_turn_cascode turn bias_cascode_p turn_p_source vdda sg13_hv_pmos w=20u l=0.5u
 xp_turn_mirror turn_p_source turn vdda vdda sg13_hv_pmos w=9u l=1u ng=1  $ 9 um2 for matching
 xp_source_mirror source_source turn vdda vdda sg13_hv_pmos w=9u l=1u ng=1
 xp_source_cascode out bias_cascode_p source_source vdda sg13_hv_pmos w=20u l=0.5u ng=2
-
-* estimated wire loads
-c_wire_drain_p drain_p vss 8f  $ estimated wire load
-c_wire_drain_n drain_n vss 8f  $ estimated wire load
-c_wire_turn turn vss 8f  $ estimated wire load
-c_wire_out out vss 10f  $ estimated wire load
 .ends ota

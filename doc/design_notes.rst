@@ -42,6 +42,35 @@ Timestep too small after the perimeter fix
    that run was the only one retried, and it gave code 128. A fix in the circuit is
    still open.
 
+The slow_cold stall at 50% of supply, three attempts
+   The 8-bit run at slow_cold with the input at 50% of supply stalls with
+   "timestep too small" in every CI run and passes on the retry with a 1 ns step.
+   We made three recorded attempts at its cause, each with
+   ``signoff sim signoff/vasil_count.toml adc8 --corner slow_cold --at vin_fraction=0.5``
+   (schematic) unless said otherwise.
+
+   1. The clock and reset inverters at vddd were hv devices, whose PMOS has almost
+      no gate drive from 1.08 V at ss and -40 C. They are now thin-oxide devices,
+      which also brought the up-shifter delay at slow_cold from 1.9 to 1.1 ns. The
+      stall stayed, now at 87.381 us, 18 ns after a rising clock edge, and ngspice
+      named no node ("cause unrecorded").
+   2. The bench's adc_bridge had one threshold (0.55 V) for both edges, so a slow
+      edge on decision could toggle it. Thresholds of 0.4 and 0.7 V gave the same
+      stall at the same time, so the bridge was put back.
+   3. The same deck, saving every node from 87.30 us with a 0.1 ns print step, ran
+      through the stall point, so the stall depends on the step history. With the
+      OTA and integrator extracted, the stall moved to typical at 50% of supply,
+      2.054 us into the run, and a 5 us copy of that deck reproduces it in a minute.
+      Saving every node there shows the comparator regenerating (latch_p falling
+      at about 5 V/ns while strobe rises) and phase1_b falling. The slow_cold stall
+      at 87.381 us also lies in the comparator's decision window, 18 ns after a
+      rising edge. The same 5 us deck with a 3 ns maximum step runs through.
+
+   The retry therefore stays. analysis/adc.py reruns a stalled run with a 3 ns
+   maximum step, which costs about the same as the first run, and then with 1 ns,
+   and prints timestep_retries with every run. A circuit change in the comparator
+   to remove the stall was not found.
+
 The comparator and the DAC had no wire loads
    Their internal nodes carried only device capacitance. Estimated wire loads of 1 to
    3 fF now sit on every internal node, and 15 fF on bit and bit_b, which run to the
@@ -122,3 +151,53 @@ Offset near the limit
    The NMOS mirrors carried most of the offset (2.56 mV sigma of about 3 in total).
    The pair was doubled to 64 um2 a side and the NMOS mirror units made 14 um2, which
    brought sigma to 2.35 mV over 300 samples at typical.
+
+Layout of the OTA and the integrator
+------------------------------------
+
+Well ties too close to the well edge (NW.e1)
+   Inside ThickGateOx the n-well must enclose a well tie by 0.62 um, and the first
+   OTA ties had 0.5 um. The tie diffusion is now 0.4 um wide and the wells wider.
+
+P+ too far from a well tie (LU.a)
+   The tail units' side wells were more than 20 um from the top tie. Each side well
+   now has a vertical tie of its own onto its vdda tracks.
+
+Vias over tie contacts
+   A via must not land on a diffusion contact, so the tie contact rows leave a 1 um
+   gap at every via position.
+
+Gate contact on one side only
+   The hv generator with a single gate contact row (topc or botc off) broke pSD.i
+   and pSD.j in the integrator's switches. Both rows are kept, drains and sources are
+   joined on Metal3, and the unused inner gate contacts get extra Metal2 for M2.d.
+
+Small metal pieces in via stacks (M3.d, M4.d)
+   Metal3 and Metal4 between stacked vias were under the minimum area, and are now
+   padded.
+
+Integrator Metal4 beside the OTA's out feed (M4.b)
+   Our Metal4 came within 0.2 um of the OTA's own Metal4 at the out pad. The
+   integrator's Metal4 now starts 0.75 um from the OTA's edge.
+
+Low loop gain from plate coupling
+   The sum and out top plates faced each other across the MIM array and coupled by
+   2.4 fF, which held the measured low-frequency loop gain in phases 1 and 2 at
+   56 dB against 76 dB on the schematic. A grounded TopMetal1 shield between Ci and
+   the load units brings the coupling down to 0.03 fF. About 0.23 fF of out-to-sum
+   coupling is left inside the OTA, so those phases read about 70 dB at low
+   frequency. The phase margin does not move.
+
+A missing ota.gds did not stop Magic
+   layout/integrator.tcl now checks for the file itself and exits 1.
+
+Tcl lists over two lines
+   A ``[list ...]`` split over two lines without a backslash ends the command at the
+   newline, and Magic went on with half a table.
+
+The extracted whole-ADC deck is slower
+   With the OTA and the integrator extracted, a 20-clock slice at typical took
+   19,608 accepted timepoints against 10,309 on the schematic, and 3.3 against
+   1.8 CPU seconds a clock on the same loaded machine. The extraction has 74 MOS
+   instances in these two cells (every finger and 10 dummies) against 39, and 168
+   coupling capacitors. The adc8 and adc10 time-outs are 40 and 100 minutes now.

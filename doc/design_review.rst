@@ -62,8 +62,9 @@ with the fix now in the design and the test or run that covers it.
      - PMOS input pair of at least 32 um2 a side in repeated long-L units, mirror
        units near 9 um2, systematic offset at most 1 mV, 3-sigma target 8 mV.
      - The 20-sample ota_offset row (mean +/- 3s of -5.8 and 6.7 mV at typical in
-       the CI run of commit ed9263c). A 300-sample hand run of ota_offset at typical gave -7.0 and
-       7.1 mV. The 200-sample make target is not built yet.
+       the CI run of commit ed9263c). ``make offset200`` (200 samples at typical,
+       schematic) gave a mean of 0.18 mV, a sigma of 2.27 mV and mean +/- 3s of
+       -6.64 and 7.00 mV (doc/offset.rst).
    * - R6
      - CI time was costed at about 60% of what the deck needs, and a noise PWL
        dense enough for 30 nV/rtHz over 167 MHz would add 120,000 breakpoints.
@@ -81,8 +82,9 @@ with the fix now in the design and the test or run that covers it.
      - Both up-shifters are sized at that crossing, with the pull-down current at
        least twice the pull-up's.
      - The row clock_upshift_delay_crossing runs the clock generator's bench at
-       slow_cold with vdda at 3.6 V (1.69 ns against 10 ns). The make target for
-       the other crossings is not built yet.
+       slow_cold with vdda at 3.6 V (1.69 ns against 10 ns in the first stage,
+       1.02 ns since the thin-oxide inverters). ``make crossings`` runs every
+       block's shortest bench at the other crossings (doc/crossings.rst).
    * - R8
      - Settling was budgeted for a 0.9 V step, but charge sharing makes the
        output travel about 2.3 V after the DAC edge, and a phase-1 strobe sees vcm
@@ -107,3 +109,79 @@ with the fix now in the design and the test or run that covers it.
      - The clock generator's bench prints strobe_after_dac_off_ns and
        strobe_before_sample_ns, both rows of the project's own that must be
        positive at every corner.
+
+Second round
+------------
+
+The drawn core and the model were reviewed the same way before they were built,
+from the specification, the plan's later stages, the sign-off command's help and
+the first stage as it landed. Cases V1 to V3 came from runs of the landed first
+stage (a clean-clone CI, inputs that no bench used, and block benches at two
+crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Once the OTA and the integrator are drawn, their rows simulate the
+       extraction of the built layout. The two circuit faults patched only the
+       schematics, so the faulted runs would read the same gain and margin and
+       the faults check would fail.
+     - high
+     - Each circuit fault in a drawn cell patches the schematic and the layout
+       script alike, and is built with ``make layout``.
+     - ``signoff run signoff/vasil_count.toml --only faults`` and the faults
+       check of every CI run.
+   * - D2
+     - In a configuration of kind analog a row fails when its bench holds a listed
+       cell with no layout, and the OTA and integrator benches load their block
+       with the comparator, sampler and DAC.
+     - high
+     - signoff/ota.toml and signoff/integrator.toml list only drawn cells, and the
+       benches bring the next stages in by ``.include`` of their circuit files.
+     - The one row of each analog configuration, met at the four corners on the
+       extraction in CI.
+   * - D3
+     - A collapse of the OTA's gain cannot fail a model row, because its code
+       error is linear in the input and the endpoint fit removes it.
+     - medium
+     - The fault that must move a model figure cuts the OTA's tail and slew
+       current, so phase 2 stops settling at slow_hot.
+     - Built with the model. It stays on signoff/pending until then.
+   * - D4
+     - CI had no room for two analog configurations, the extraction's extra
+       nodes and the stall retry in a serial run.
+     - medium
+     - The analog configurations run beside the main one in ``make test``, faults
+       are aimed at short benches, and the CI wall time is recorded.
+     - doc/timing.rst and the closing figures of each CI run.
+   * - V1
+     - ``make`` on a fresh machine stopped at the first Python import, because
+       only .ci/run installed numpy, scipy and pytest, and nothing installed
+       matplotlib.
+     - medium
+     - ``make`` and ``make test`` install every package in requirements.txt
+       first, for the interpreter that the benches call.
+     - .ci/run, which installs no Python package of its own and runs
+       ``make test`` with an empty HOME.
+   * - V2
+     - The ends of the range were not characterised. At typical, 0% of supply
+       gave code 1 and 100% gave 255.
+     - low
+     - The datasheet gives the zero- and full-scale codes and their cause.
+     - Row adc8_scale_ends (8 bits at 0% and 100% of supply, typical, at most
+       2 LSB).
+   * - V3
+     - slow_cold at 50% of supply stalled in every CI run and passed only on the
+       retry with a 1 ns step.
+     - medium
+     - Three attempts at the cause are recorded in the design notes. The clock
+       and reset inverters at vddd are now thin-oxide devices, and the retry
+       stays.
+     - timestep_retries, printed by every whole-ADC run.
