@@ -4,9 +4,9 @@ Vasil-count datasheet
 Vasil-count is a first-order incremental delta-sigma ADC for one single-ended
 channel of an AMR angle sensor. The modulator runs from 3.0 to 3.6 V on sg13_hv
 devices and the decimator with its conversion control runs on sg13g2_stdcell at
-1.2 V. Every figure in this document comes from the schematic, with estimated wire
-loads, because no block is drawn yet. The run that made each table is named under
-it.
+1.2 V. The OTA and the integrator are drawn, and every figure of a row that holds
+them comes from their extraction. The other blocks run on their schematics with
+estimated wire loads. The run that made each table is named under it.
 
 Operation
 ---------
@@ -94,8 +94,11 @@ the rows' figures measured again after the correction agree with them to 1 ps.
 Results
 -------
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit ed9263c,
-each the worst over the locked corners, all from the schematic.
+Figures from the `signoff run` of `.ci/run` on a clean clone of commit 91b52c0,
+each the worst over the locked corners. Rows on the OTA, the integrator and the
+whole ADC ran on the extraction of the drawn OTA and integrator, with the other
+blocks on their schematics. The clock, comparator, sampler and DAC rows ran on
+schematics alone.
 
 .. list-table::
    :header-rows: 1
@@ -112,29 +115,41 @@ each the worst over the locked corners, all from the schematic.
      - at most 2 LSB
      - 0.4 LSB
      - every corner, 10% and 90%
+   * - adc8_scale_ends
+     - at most 2 LSB
+     - 1 LSB
+     - typical, 0% and 100%
    * - modulator_power
      - at most 0.7 mW
-     - 0.349 mW
+     - 0.350 mW
      - typical, 50%
    * - ota_dc_gain
      - at least 60 dB
-     - 76.0 dB
+     - 75.7 dB
      - slow_hot
    * - ota_phase_margin
      - at least 60 deg
-     - 72.8 deg
-     - fast_cold
+     - 72.0 deg
+     - fast_cold, reset
    * - ota_offset
      - within 13 mV
-     - -5.8 to 6.7 mV
+     - -6.4 to 6.0 mV
      - typical, mean +/- 3s of 20
+   * - lu_b_worst_um
+     - at most 20 um
+     - 6.75 um
+     - integrator layout
+   * - wide_spacing_shortfalls
+     - 0
+     - 0
+     - integrator layout
    * - clock_upshift_delay
      - at most 10 ns
-     - 1.91 ns
+     - 1.44 ns
      - slow_hot
    * - clock_upshift_delay_crossing
      - at most 10 ns
-     - 1.69 ns
+     - 1.02 ns
      - slow_cold at vdda 3.6 V
    * - clock_nonoverlap
      - 1 to 8 ns
@@ -146,7 +161,7 @@ each the worst over the locked corners, all from the schematic.
      - fast_cold, slow_hot
    * - clock_phase2_width
      - at least 155 ns
-     - 167.9 ns
+     - 168.4 ns
      - slow_hot
    * - strobe_after_dac_off
      - at least 0 ns
@@ -175,7 +190,28 @@ each the worst over the locked corners, all from the schematic.
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
-so every error is the quantisation of the ideal value alone.
+so every error is the quantisation of the ideal value alone. From schematic to
+extraction the worst OTA gain moved from 76.0 to 75.7 dB (slow_hot), the worst
+phase margin from 72.8 to 72.0 degrees (fast_cold, reset), and no code moved.
+
+Ends of the range
+~~~~~~~~~~~~~~~~~
+
+At typical an input at 0% of supply gives code 1 and one at 100% gives code 255
+(adc8_scale_ends in the same run). Reset leaves the integrator output on the
+comparator's threshold, so the OTA and comparator offsets decide the first
+decision. At 0% a first decision of 1 is counted once and every later decision is
+0, which gives code 1 rather than 0. At 100% every decision after the first is 1,
+and the count saturates at 255 for an ideal 256. Both are 1 LSB from ideal.
+
+Retried runs
+~~~~~~~~~~~~
+
+Three whole-ADC runs of that CI stalled with "timestep too small" and passed on a
+retry (timestep_retries): adc10 and adc8 at typical with 50% input (at 2.05 us, on
+the 3 ns step) and adc8 at slow_cold with 50% input (at 16.0 us, and again at
+62.9 us on the 3 ns step, then passed with 1 ns). doc/design_notes.rst keeps the
+three attempts at the cause.
 
 Loop gain
 ---------
@@ -186,18 +222,79 @@ The integrator's loop gain in each switch state at the typical corner, from
 benches/integrator_loop.sp (Tian's double injection) under signoff sim. The plot
 is written by analysis/plots.py from that run folder.
 
+Layout
+------
+
+The OTA and the integrator are drawn by two short Magic scripts, layout/ota.tcl and
+layout/integrator.tcl, from the PDK's device generators (``make layout``, output in
+build/layout). The integrator places the OTA as a subcell. Both cells pass the
+kit's DRC deck with zero errors and match their schematics in LVS, and every row
+that holds them simulates their extraction (capacitance only). The sampler, DAC,
+comparator and clock generator are not drawn and run on their schematics with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring capacitance
+   * - ota
+     - 52.0 x 79.5 um
+     - 4134 um2
+     - 219 fF
+   * - integrator, with the OTA
+     - 138.0 x 79.5 um
+     - 10974 um2
+     - 323 fF
+
+Areas are the figures of the CI run of commit 91b52c0, and wiring capacitances
+are from ``signoff extract`` of the same layouts.
+
+.. image:: layout_integrator.png
+
+The OTA is on the left and the 4 x 4 MIM array on the right, with the three
+transmission gates between them, level with the OTA's inverting input so that sum
+stays short. The picture is made from build/layout/integrator.gds by
+layout/picture.py, and doc/layout_ota.png shows the OTA alone.
+
+Matching in the OTA follows the offset budget:
+
+- The input pair is 8 units (4 a side) in two rows, A B B A over B A A B, with a
+  dummy unit at each row end, in one n-well on tail. The four tail units stand
+  beside it, two on each side.
+- Each mirror pair that sets the offset (mirror_p with sink_mirror, mirror_n with
+  turn_mirror, turn_mirror with source_mirror) is one diffusion of four half-width
+  fingers in the order A B B A, with end dummies and the cascodes beside it.
+- Ci (8 units) takes the two rows of the array nearest the OTA, and the output load
+  (6 units) and 2 spare units tied to vss the other two. A grounded TopMetal1 shield
+  runs between the halves, because without it the top plates of sum and out coupled
+  by 2.4 fF and cut the low-frequency loop gain to 56 dB.
+- Substrate ties run along every NMOS row, around the switches and around the array,
+  and every n-well has its own tie. layout/rules.py measures the worst distance from
+  N+ outside a well to a tie (LU.b) at 6.75 um, and finds no wide-line spacing
+  shortfall on Metal1 to TopMetal2.
+
+The plan's parasitic budget was 60 fF of wiring on sum and 100 fF on out. The
+extraction gives 50.0 fF on sum (26.5 fF of it in the integrator's own wiring, 12.5
+fF of which is coupling to feedback in parallel with Ci, the rest in the OTA) and
+31.9 fF on out (from ``signoff extract signoff/integrator.toml integrator``).
+
 Power
 -----
 
 At 3.3 V and the typical corner the modulator takes 95.9 uA from vdda and 0.05 uA
 from vddd over a whole 8-bit conversion, 0.349 mW with the 10 uA bias counted at
-vdda (schematic, adc8 at 50% input in the CI run of commit ed9263c). Of that, the
+vdda (schematic, adc8 at 50% input in the CI run of commit ed9263c). With the OTA
+and integrator extracted it is 0.350 mW (CI run of commit 91b52c0). Of that, the
 OTA takes 84 uA, the comparator about 5 uA and the clock generator about 6 uA, from
 their own block benches at typical (schematic).
 
 Limits of this release
 ----------------------
 
-No block is drawn, so no figure is extracted, and the real-number model, the
-OpenROAD flow and the layout fault are not built yet. signoff/pending lists each
+The sampler, DAC, comparator and clock generator are not drawn. The real-number
+model, the OpenROAD flow and the circuit fault that must move a model figure are not
+built yet. signoff/pending lists each
 of them.

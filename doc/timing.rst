@@ -37,6 +37,37 @@ run first in signoff, so they set the length of CI. The whole `.ci/run` on a cle
 clone of commit ed9263c took 1408 s on 8 cores, nearly all of it in signoff's spec
 check.
 
+On the extracted cells
+----------------------
+
+Once the OTA and the integrator are drawn, every whole-ADC run simulates their
+extraction. The same 20-clock slice was run twice on a loaded machine (about eight
+jobs on 8 cores), once on the extraction and once with ``--schematic``, with
+``rusage all`` added to a copy of each deck.
+
+.. list-table:: 36.25-clock slice at typical, same machine load
+   :header-rows: 1
+
+   * - Netlist
+     - Accepted timepoints
+     - Rejected timepoints
+     - CPU seconds a clock
+   * - Schematic, no wire loads
+     - 10,309
+     - 2,938
+     - 1.81
+   * - OTA and integrator extracted
+     - 19,608
+     - 2,802
+     - 3.31
+
+The extraction nearly doubles the accepted timepoints, and each point costs about
+the same. The time-outs are 40 minutes for an adc8 run and 100 minutes for an
+adc10 run. The whole ``.ci/run`` on a clean clone of commit 91b52c0 took 3324 s on
+8 cores, against the aim of 30 minutes. The three adc10 runs set it, at about 50
+minutes each, and the drawn cells' configurations finished beside the main one in
+its first 6 minutes.
+
 Step and tolerance
 ------------------
 
@@ -58,6 +89,7 @@ two 8-bit runs were repeated by hand at reltol=1e-4 with the same cells and inpu
      - 230
      - 230
 
-With a 4 ns maximum step about one run in twelve still stops with "timestep too
-small". analysis/adc.py then reruns it with a 1 ns maximum step, keeps both logs and
-prints timestep_retries = 1, so a retried run can be found in the results.
+With a 4 ns maximum step a few runs still stop with "timestep too small".
+analysis/adc.py then reruns such a run with a 3 ns maximum step, which costs about
+as much as the first run, and then with 1 ns. It keeps every log and prints
+timestep_retries, so a retried run can be found in the results.

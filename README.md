@@ -24,27 +24,30 @@ the supply and the conversion is ratiometric to the bridge supply.
 
 Worst figure of each row over the locked corners (typical, slow_hot, fast_cold and
 slow_cold at their supplies and temperatures), from the `signoff run` of `.ci/run` on
-a clean clone of commit ed9263c (SIGNOFF OPEN, 1408 s on 8 cores). Every figure is
-from the schematic with estimated wire loads. No block is drawn yet, so nothing is
-extracted, although the specification asks for the extracted integrator in several
-rows.
+a clean clone of commit 91b52c0 (SIGNOFF OPEN, 3324 s on 8 cores). The OTA and the
+integrator are drawn, and every row that holds them runs on their extraction
+(capacitance only). The sampler, DAC, comparator and clock generator run on their
+schematics with estimated wire loads. signoff's table says "met on the schematic"
+for these mixed netlists.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| adc10_code_error_typical | at most 4 LSB | 0.6 LSB | typical, 10% (codes 103, 512, 921) |
-| adc8_code_error | at most 2 LSB | 0.4 LSB | every corner, 10% and 90% (codes 26, 128, 230) |
-| modulator_power | at most 0.7 mW | 0.349 mW | typical, 50% |
-| ota_dc_gain | at least 60 dB | 76.0 dB | slow_hot |
-| ota_phase_margin | at least 60 deg | 72.8 deg | fast_cold, reset |
-| ota_offset | within 13 mV (mean +/- 3s of 20) | -5.8 to 6.7 mV | typical |
-| logic_bench | 0 failures | 0 | Icarus |
-| logic_reset | 0 unknown outputs | 0 | Icarus |
-| model_agreement, model_inl | at most 1 LSB | not measured | the model is not built yet |
-| logic_routing, logic_setup_slack, logic_hold_slack | 0 | not measured | the flow is not built yet |
-| model_sndr, model_dnl, logic_power (stretch) | | not measured | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| adc10_code_error_typical | at most 4 LSB | 0.6 LSB | typical, 10% (codes 103, 512, 921) | OTA and integrator extracted |
+| adc8_code_error | at most 2 LSB | 0.4 LSB | every corner, 10% and 90% (codes 26, 128, 230) | OTA and integrator extracted |
+| modulator_power | at most 0.7 mW | 0.350 mW | typical, 50% | OTA and integrator extracted |
+| ota_dc_gain | at least 60 dB | 75.7 dB | slow_hot | OTA extracted |
+| ota_phase_margin | at least 60 deg | 72.0 deg | fast_cold, reset | integrator extracted |
+| ota_offset | within 13 mV (mean +/- 3s of 20) | -6.4 to 6.0 mV | typical | OTA extracted |
+| logic_bench | 0 failures | 0 | Icarus | |
+| logic_reset | 0 unknown outputs | 0 | Icarus | |
+| model_agreement, model_inl | at most 1 LSB | not measured | the model is not built yet | |
+| logic_routing, logic_setup_slack, logic_hold_slack | 0 | not measured | the flow is not built yet | |
+| model_sndr, model_dnl, logic_power (stretch) | | not measured | | |
 
-The project's own rows on the block benches (clock timing, comparator, sampler and
-DAC settling) are met at every corner. Their figures are in doc/datasheet.rst.
+signoff/ota.toml and signoff/integrator.toml ended SIGNOFF PASS in the same run: zero
+DRC errors, LVS matched, and one row each on the extraction at the four corners. The
+project's own rows (scale ends, layout rules, clock timing, comparator, sampler and
+DAC settling) are met at every corner, and their figures are in doc/datasheet.rst.
 
 ## Use
 
@@ -67,17 +70,20 @@ design and its figures.
 
 ## Build and test
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with
-numpy and scipy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command of this machine. `signoff run` ends in a verdict line, and only a last line of
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Python 3
+with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of
+this machine. `make` installs the Python packages of requirements.txt (numpy, scipy,
+matplotlib, pytest, klayout) for the interpreter that the benches call. `signoff run` ends in a verdict line, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending, which lists every figure not yet met and every part not yet built.
 
 ```
-make          # builds the logic for d_cosim and runs an 8-bit conversion at the typical corner
-make test     # pytest, then signoff run on each configuration in signoff/
+make          # Python packages, the logic for d_cosim, the layouts, and an 8-bit conversion at typical
+make test     # pytest, then signoff run on each configuration in signoff/, the drawn cells beside the main one
 ```
 
-`make slice` times a 20-clock slice of the whole-ADC deck, and `make logic` runs the
-logic benches in Icarus. CI runs `.ci/run`, which installs what it uses and then runs
+`make layout` draws the OTA and the integrator into build/layout, `make slice` times a
+20-clock slice of the whole-ADC deck, `make logic` runs the logic benches in Icarus,
+and `make crossings` and `make offset200` run the longer checks outside CI
+(doc/crossings.rst, doc/offset.rst). CI runs `.ci/run`, which installs what it uses and then runs
 `make test`.
