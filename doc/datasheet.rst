@@ -274,7 +274,7 @@ Matching in the OTA follows the offset budget:
 - Substrate ties run along every NMOS row, around the switches and around the array,
   and every n-well has its own tie. layout/rules.py measures the worst distance from
   N+ outside a well to a tie (LU.b) at 6.75 um, and finds no wide-line spacing
-  shortfall on Metal1 to TopMetal2.
+  shortfall on Metal1 to TopMetal2 (CI run of commit 91b52c0).
 
 The plan's parasitic budget was 60 fF of wiring on sum and 100 fF on out. The
 extraction gives 50.0 fF on sum (26.5 fF of it in the integrator's own wiring, 12.5

@@ -43,7 +43,8 @@ On the extracted cells
 Once the OTA and the integrator are drawn, every whole-ADC run simulates their
 extraction. The same 20-clock slice was run twice on a loaded machine (about eight
 jobs on 8 cores), once on the extraction and once with ``--schematic``, with
-``rusage all`` added to a copy of each deck.
+``rusage all`` added to a copy of each deck. Both ran with ``signoff sim`` on the
+circuits and layouts of commit 91b52c0, before its retry change in analysis/adc.py.
 
 .. list-table:: 36.25-clock slice at typical, same machine load
    :header-rows: 1
