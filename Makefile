@@ -4,7 +4,7 @@ SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.t
 RTL := rtl/adc_logic.sv rtl/conversion_control.sv rtl/decimator.sv
 PYTHON ?= python3
 
-.PHONY: all python rtl layout adc logic slice crossings offset200 test clean
+.PHONY: all python rtl layout adc logic model flow slice crossings offset200 plots test clean
 
 all: python rtl adc
 
@@ -52,6 +52,22 @@ adc: python rtl layout
 
 logic: python
 	$(PYTHON) analysis/logic.py
+
+# stock OpenROAD flow on the logic, about three minutes on two cores
+flow: python
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) analysis/flow.py
+
+# the model with block parameters of the slow corner
+model: python layout
+	signoff sim $(MAIN_CONFIG) model --corner slow_hot
+
+# datasheet plots, from fresh run folders
+plots: python layout
+	signoff sim $(MAIN_CONFIG) model --corner slow_hot --out build/plots/model
+	signoff sim $(MAIN_CONFIG) integrator_loop --corner fast_cold --out build/plots/loop
+	$(PYTHON) -m analysis.plots --model build/plots/model/spec/model/slow_hot \
+	    --loop build/plots/loop/spec/integrator_loop/fast_cold
+	$(PYTHON_EXE) layout/picture.py
 
 slice: python rtl layout
 	signoff sim $(MAIN_CONFIG) adc_slice --corner typical

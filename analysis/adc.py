@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+from analysis import model, spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.86e6
 RAMP = 1e-6
@@ -19,14 +21,9 @@ SYNCHRONISER_CLOCKS = 2
 CONVERSION_RESET_CLOCKS = 4
 TRAILING_CLOCKS = 2
 BIAS_CURRENT = 10e-6
-SENSOR_RESISTANCE = 2e3
-SENSOR_NOISE_DENSITY = 30e-9
-SAMPLING_CAPACITANCE = 0.5e-12
 DEFAULT_SEED = 1
 RETRY_MAX_STEPS = (3e-9, 1e-9)
 VVP = ROOT / "build" / "rtl" / "adc_logic_cosim.vvp"
-STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 class BenchError(RuntimeError):
@@ -65,16 +62,9 @@ def modulator_power(vdda_current, vddd_current, vdda, vddd, bias_current=BIAS_CU
     return -vdda_current * vdda - vddd_current * vddd + bias_current * vdda
 
 
-def sensor_sigma(density=SENSOR_NOISE_DENSITY, resistance=SENSOR_RESISTANCE,
-                 capacitance=SAMPLING_CAPACITANCE):
-    """Noise held on Cs per sample: the density over the RC's noise bandwidth."""
-    bandwidth = 1 / (4 * resistance * capacitance)
-    return density * math.sqrt(bandwidth)
-
-
 def sensor_pwl(level, clocks, seed, period=PERIOD, start=RAMP, sigma=None):
     """One noise value per clock, stepped in the middle of phase 2 while the sampler is open."""
-    sigma = sensor_sigma() if sigma is None else sigma
+    sigma = model.sensor_sigma() if sigma is None else sigma
     noise = np.random.default_rng(seed).normal(0.0, sigma, clocks)
     points = [(0.0, 0.0), (start, level)]
     first = start + period
@@ -136,10 +126,7 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
         link.unlink()
     link.symlink_to(VVP)
 
-    with open(folder / ".spiceinit", "w") as init:
-        init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        for name in OSDI:
-            init.write(f"osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}\n")
+    spice.write_spiceinit(folder)
 
     points = sensor_pwl(vin_fraction * vdd, conversion_clocks(bits) + 20, seed)
     with open(folder / "sensor.inc", "w") as sensor:
@@ -154,7 +141,7 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
            f".include {header}",
            f".include {netlist}",
            f".include {ROOT / 'circuits' / 'modulator.sp'}",
-           f".include {pdk_root}/{STANDARD_CELLS}",
+           f".include {pdk_root}/{spice.STANDARD_CELLS}",
            *body,
            f".param vdd={vdd} vdd_logic={vdd_logic} vin_fraction={vin_fraction} long={int(bits == 10)}",
            f".param conversion_clocks={conversion_clocks(bits)} "
@@ -178,6 +165,8 @@ def main(argv=None):
                         help="time this many clocks after reset instead of judging a conversion")
     parser.add_argument("--vin-fraction", type=float,
                         help="input as a fraction of vdda, in place of SIGNOFF_VIN_FRACTION")
+    parser.add_argument("--model", action="store_true",
+                        help="also run the model at this corner and input, from block simulations")
     args = parser.parse_args(argv)
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -234,12 +223,22 @@ def main(argv=None):
     print(f"code_error_lsb = {code_error_lsb(code, vin_fraction, args.bits):.4f}")
     print(f"modulator_power_mw = {power * 1e3:.5f}")
     print(f"timestep_retries = {retries}")
+
+    if args.model:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        parameters = model.block_parameters(folder / "blocks", vdd, vdd_logic)
+        model.write_parameters(folder / "parameters.txt", parameters)
+        model_code = model.dc_code(folder / "model", parameters, vdd, temperature, seed,
+                                   args.bits, vin_fraction)
+        print(f"model_code = {model_code}")
+        print(f"model_difference_lsb = {abs(model_code - code)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, KeyError, ValueError) as error:
+    except (BenchError, model.ModelError, spice.SpiceError, subprocess.CalledProcessError,
+            KeyError, ValueError) as error:
         print(f"adc: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,8 +9,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ["rtl/adc_logic.sv", "rtl/conversion_control.sv", "rtl/decimator.sv"]
 BENCHES = {
-    "failures": ["tb/modulator_behavioural.sv", "tb/adc_logic_tb.sv"],
-    "unknown_outputs": ["tb/modulator_behavioural.sv", "tb/adc_logic_reset_tb.sv"],
+    "failures": ["model/modulator.sv", "tb/adc_logic_tb.sv"],
+    "unknown_outputs": ["model/modulator.sv", "tb/adc_logic_reset_tb.sv"],
 }
 
 

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from analysis import phase_margin
+from analysis import measure, model, phase_margin
 
 
 def loop_gain_plot(folder, output):
@@ -34,12 +34,74 @@ def loop_gain_plot(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def read_record(folder, name):
+    path = os.path.join(folder, f"{name}.csv")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or len(data) == 0:
+        raise ValueError(f"{path}: expected code, fraction and time columns")
+    return data[:, 0].astype(int), data[:, 1], data[:, 2]
+
+
+def transfer_plot(folder, output):
+    codes, fractions, _ = read_record(folder, "ramp8")
+    result = model.ramp_linearity(list(zip(codes, fractions, fractions)), 8)
+    figure, (transfer, inl) = plt.subplots(2, 1, figsize=(6, 5))
+    transfer.plot(fractions * 256, codes, linewidth=0.6)
+    transfer.plot([0, 256], [0, 256], color="grey", linewidth=0.4, linestyle="--")
+    transfer.set_xlabel("input (LSB of 8 bits)")
+    transfer.set_ylabel("code")
+    transfer.grid(True, linewidth=0.3)
+    code_axis = np.arange(result.inl.size)
+    inl.plot(code_axis, result.inl, drawstyle="steps-mid", linewidth=0.7)
+    inl.set_xlabel("code")
+    inl.set_ylabel("INL (LSB)")
+    inl.set_title(f"worst {result.worst_inl:+.3f} LSB at code {result.worst_inl_code}", fontsize=9)
+    inl.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def dnl_plot(folder, output):
+    codes, fractions, _ = read_record(folder, "ramp10")
+    result = model.ramp_linearity(list(zip(codes, fractions, fractions)), 10)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(np.arange(result.dnl.size), result.dnl, drawstyle="steps-mid", linewidth=0.5)
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title(f"worst {result.worst_dnl:+.3f} LSB at code {result.worst_dnl_code}", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def spectrum_plot(folder, output):
+    codes, _, times = read_record(folder, "sine10")
+    rate = 1 / float(np.median(np.diff(times)))
+    samples = codes.astype(float)
+    tone = measure.sndr(samples, rate, frequency=model.SINE_FREQUENCY)
+    frequency, level = measure.spectrum(samples, rate, full_scale=512.0)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(frequency, level, linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("level (dBFS)")
+    axis.set_ylim(-140, 5)
+    axis.set_title(f"10 bits, {len(samples)} codes at {rate:.0f} S/s, SNDR {tone.sndr:.1f} dB",
+                   fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", required=True, help="run folder of integrator_loop")
-    parser.add_argument("--output", default="doc/loop_gain.png")
+    parser.add_argument("--model", required=True, help="run folder of the model bench")
+    parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    loop_gain_plot(args.loop, args.output)
+    loop_gain_plot(args.loop, os.path.join(args.out, "loop_gain.png"))
+    transfer_plot(args.model, os.path.join(args.out, "transfer_inl8.png"))
+    dnl_plot(args.model, os.path.join(args.out, "dnl10.png"))
+    spectrum_plot(args.model, os.path.join(args.out, "spectrum10.png"))
 
 
 if __name__ == "__main__":

@@ -29,10 +29,10 @@ module adc_logic_reset_tb;
         .code_long        (code_long)
     );
 
-    modulator_behavioural modulator (
+    modulator_model modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
-        .vin_fraction     (0.3),
+        .vin              (0.3),
         .decision         (decision)
     );
 

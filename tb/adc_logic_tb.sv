@@ -33,10 +33,10 @@ module adc_logic_tb;
         .code_long        (code_long)
     );
 
-    modulator_behavioural modulator (
+    modulator_model modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
-        .vin_fraction     (vin_fraction),
+        .vin              (vin_fraction),
         .decision         (decision)
     );
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from analysis import adc
+from analysis import adc, model
 
 PERIOD = adc.PERIOD
 
@@ -55,8 +55,8 @@ def test_power_refuses_a_missing_current():
 
 
 def test_sensor_sigma_known_answer():
-    assert adc.sensor_sigma() == pytest.approx(30e-9 * math.sqrt(2.5e8), rel=1e-9)
-    assert adc.sensor_sigma() == pytest.approx(0.474e-3, rel=1e-3)
+    assert model.sensor_sigma() == pytest.approx(30e-9 * math.sqrt(2.5e8), rel=1e-9)
+    assert model.sensor_sigma() == pytest.approx(0.474e-3, rel=1e-3)
 
 
 def test_sensor_pwl_steps_in_phase_two_and_repeats_with_its_seed():
@@ -69,8 +69,8 @@ def test_sensor_pwl_steps_in_phase_two_and_repeats_with_its_seed():
     phase = np.mod(steps, PERIOD) / PERIOD
     assert np.allclose(phase, 0.75, atol=1e-3)
     values = np.array([value for _, value in points[3::2]]) - 1.65
-    assert abs(values.mean()) < 0.1 * adc.sensor_sigma()
-    assert values.std() == pytest.approx(adc.sensor_sigma(), rel=0.05)
+    assert abs(values.mean()) < 0.1 * model.sensor_sigma()
+    assert values.std() == pytest.approx(model.sensor_sigma(), rel=0.05)
 
 
 LOG = """\

@@ -1,0 +1,373 @@
+"""Model command bench: block simulations at the corner, then the modulator model in Icarus."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from analysis import measure, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = 1 / 2.86e6
+RAMP = 1e-6
+START = 1.5e-6
+RESET_EDGES = 4
+STRETCHED_PHASE2 = 2e-6
+CAPACITOR_RATIO = 0.25
+SAMPLING_CAPACITANCE = 0.5e-12
+SENSOR_RESISTANCE = 2e3
+SENSOR_NOISE_DENSITY = 30e-9
+STEPS = ({"name": "down", "vin_fraction": 0.1, "bit": 1},
+         {"name": "up", "vin_fraction": 0.9, "bit": 0})
+WAVE_COLUMNS = ["out", "vcm", "sum", "phase2", "phase2_late", "reset"]
+SOURCES = ["rtl/adc_logic.sv", "rtl/conversion_control.sv", "rtl/decimator.sv",
+           "model/modulator.sv", "tb/model_tb.sv"]
+CODE_LINE = re.compile(r"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+)\s*$")
+
+# records of the model bench
+RAMP_OVERRANGE = 0.01
+RAMP8_PER_CODE = 16
+RAMP10_PER_CODE = 8
+SINE_CONVERSIONS = 1024
+SINE_FREQUENCY = 200.0
+SINE_LEVEL_DBFS = -3.0
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def sensor_sigma(density=SENSOR_NOISE_DENSITY, resistance=SENSOR_RESISTANCE,
+                 capacitance=SAMPLING_CAPACITANCE):
+    """Noise held on Cs per sample: the density over the RC's noise bandwidth."""
+    return density * math.sqrt(1 / (4 * resistance * capacitance))
+
+
+# Block simulations
+
+def step_times(start=START, period=PERIOD, stretched=STRETCHED_PHASE2):
+    """Clock edges of the phase-2 bench: for each step, reset edges, then a long phase 2."""
+    times = []
+    first = start
+    for _ in STEPS:
+        release = first + (RESET_EDGES - 1) * period
+        stretched_fall = release + period / 2
+        times.append({"first": first, "release": release, "fall": stretched_fall,
+                      "rise": stretched_fall + stretched})
+        first = stretched_fall + stretched
+    return times
+
+
+def stimulus(vdd, vdd_logic, period=PERIOD):
+    """PWL sources for benches/integrator_phase2.sp."""
+    edge = 1e-9
+    times = step_times(period=period)
+    clock = [(0.0, 0.0)]
+    reset = [(0.0, 0.0), (START - period / 4, 0.0), (START - period / 4 + edge, vdd_logic)]
+    sensor = [(0.0, 0.0), (RAMP, STEPS[0]["vin_fraction"] * vdd)]
+    bit = [(0.0, 0.0), (RAMP, STEPS[0]["bit"] * vdd)]
+    for index, step in enumerate(times):
+        for count in range(RESET_EDGES):
+            rise = step["first"] + count * period
+            clock += [(rise, 0.0), (rise + edge, vdd_logic)]
+            if count < RESET_EDGES - 1:
+                fall = rise + period / 2
+                clock += [(fall, vdd_logic), (fall + edge, 0.0)]
+        if index > 0:
+            reset += [(step["first"] + 2e-9, 0.0), (step["first"] + 2e-9 + edge, vdd_logic)]
+            change = step["first"] + period / 4
+            level = STEPS[index]["vin_fraction"] * vdd
+            sensor += [(change, sensor[-1][1]), (change + edge, level)]
+            bit += [(change, bit[-1][1]), (change + edge, STEPS[index]["bit"] * vdd)]
+        reset += [(step["release"] + 2e-9, vdd_logic), (step["release"] + 2e-9 + edge, 0.0)]
+        clock += [(step["fall"], vdd_logic), (step["fall"] + edge, 0.0)]
+    last = times[-1]["rise"]
+    clock += [(last, 0.0), (last + edge, vdd_logic), (last + period / 2, vdd_logic),
+              (last + period / 2 + edge, 0.0)]
+    stop = last + period
+
+    def pwl(name, node, points):
+        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+        return f"{name} {node} 0 pwl({text})"
+
+    lines = [pwl("v_clock", "clock_source", clock), pwl("v_reset", "reset_source", reset),
+             pwl("v_sensor", "sensor", sensor), pwl("v_bit", "bit_source", bit),
+             pwl("v_bit_b", "bit_b_source", [(time, vdd - value if time >= RAMP else 0.0)
+                                              for time, value in bit]),
+             f".csparam stop_time={stop:.9g}"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(time, signal, level, after, rising):
+    """First time after 'after' at which signal crosses level in one direction."""
+    above = signal > level
+    start = np.searchsorted(time, after)
+    for index in range(max(start, 1), len(time)):
+        if above[index] != above[index - 1] and above[index] == rising:
+            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise ModelError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after:.4g} s")
+
+
+def value_at(time, signal, at):
+    if not time[0] <= at <= time[-1]:
+        raise ModelError(f"{at:.4g} s is outside the record")
+    return float(np.interp(at, time, signal))
+
+
+def last_time_above(time, signal, level, start, stop):
+    """Last time in [start, stop] at which |signal| exceeds level, interpolated."""
+    window = (time >= start) & (time <= stop)
+    indices = np.flatnonzero(window & (np.abs(signal) > level))
+    if len(indices) == 0:
+        raise ModelError(f"the error never exceeds {level:.3g}")
+    index = indices[-1]
+    if index + 1 >= len(time) or time[index + 1] > stop:
+        raise ModelError(f"the error is still above {level:.3g} at the end of the window")
+    first, second = abs(signal[index]), abs(signal[index + 1])
+    fraction = (first - level) / (first - second)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@dataclass
+class Step:
+    start: float         # output above vcm before the DAC edge
+    kick: float          # output jump over the bottom-plate step
+    slew_rate: float     # V/s, magnitude
+    tau: float           # s
+    final: float         # settled output above vcm
+    sum_offset: float    # summing node above vcm, settled
+
+
+def step_response(time, out, sum_node, dac_edge, end, bottom_step):
+    """Kick, slew rate and linear time constant of one phase-2 step.
+
+    out and sum_node are measured from vcm. The slew rate is read between 80% and
+    40% of the distance from the kick to the settled value, and the time constant
+    from the last crossings of 30 mV and 3 mV of error."""
+    if bottom_step == 0:
+        raise ModelError("a step needs a bottom-plate move")
+    start = value_at(time, out, dac_edge - 2e-9)
+    final = value_at(time, out, end - 5e-9)
+    if abs(final - value_at(time, out, end - 105e-9)) > 1e-3:
+        raise ModelError("the step has not settled by the end of the long phase 2")
+    window = (time >= dac_edge) & (time <= dac_edge + 20e-9)
+    if not window.any():
+        raise ModelError("no points after the DAC edge")
+    direction = math.copysign(1.0, bottom_step)
+    kicked = float(np.max(direction * out[window])) * direction
+    distance = final - kicked
+    if abs(distance) < 0.1:
+        raise ModelError(f"the step travels only {distance:.3f} V after the kick")
+    remaining = np.abs(out - final)
+    upper = crossing(time, remaining, 0.8 * abs(distance), dac_edge, rising=False)
+    lower = crossing(time, remaining, 0.4 * abs(distance), upper, rising=False)
+    slew_rate = 0.4 * abs(distance) / (lower - upper)
+    error = out - final
+    coarse = last_time_above(time, error, 30e-3, lower, end - 5e-9)
+    fine = last_time_above(time, error, 3e-3, lower, end - 5e-9)
+    if fine <= coarse:
+        raise ModelError("the tail does not settle")
+    tau = (fine - coarse) / math.log(10)
+    return Step(start=start, kick=(kicked - start) / bottom_step, slew_rate=slew_rate, tau=tau,
+                final=final, sum_offset=value_at(time, sum_node, end - 5e-9))
+
+
+def phase2_parameters(wave, vdd, period=PERIOD):
+    """Model parameters from the phase-2 bench's waveforms."""
+    time = wave["time"]
+    out = wave["out"] - wave["vcm"]
+    sum_node = wave["sum"] - wave["vcm"]
+    half = vdd / 2
+    times = step_times(period=period)
+    steps = []
+    bottom_steps = []
+    for step, timing in zip(STEPS, times):
+        edge = crossing(time, wave["phase2_late"], half, timing["fall"], rising=True)
+        end = crossing(time, wave["phase2"], half, edge, rising=False)
+        bottom_step = step["bit"] * vdd - step["vin_fraction"] * vdd
+        steps.append(step_response(time, out, sum_node, edge, end, bottom_step))
+        bottom_steps.append(bottom_step)
+
+    # phase-2 time of an ordinary clock, in the first reset cycle
+    first = times[0]["first"]
+    late_rise = crossing(time, wave["phase2_late"], half, first + period / 2, rising=True)
+    phase2_fall = crossing(time, wave["phase2"], half, late_rise, rising=False)
+    reset_state = value_at(time, out, times[0]["release"] - 3e-9)
+    down, up = steps
+    return {
+        "kick": 0.5 * (down.kick + up.kick),
+        "slew_down_v_per_us": down.slew_rate * 1e-6,
+        "slew_up_v_per_us": up.slew_rate * 1e-6,
+        "settling_tau_ns": max(down.tau, up.tau) * 1e9,
+        "phase2_time_ns": (phase2_fall - late_rise) * 1e9,
+        "reset_state_mv": reset_state * 1e3,
+        "release_state_mv": down.start * 1e3,
+        "ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
+        "step_gain": float(np.mean([(step.start - step.final) / (CAPACITOR_RATIO * bottom)
+                                    for step, bottom in zip(steps, bottom_steps)])),
+    }
+
+
+def block_parameters(folder, vdd, vdd_logic):
+    """OTA gain and unity-gain frequency, then the phase-2 steps, at signoff's corner."""
+    ota = folder / "ota_ac"
+    text = spice.run(ota, spice.corner_deck("benches/ota_ac.sp", {"vdd": vdd}))
+    ac = spice.printed_values(text, ["dc_gain_db", "unity_gain_mhz"])
+
+    steps = folder / "integrator_phase2"
+    steps.mkdir(parents=True, exist_ok=True)
+    (steps / "stimulus.inc").write_text(stimulus(vdd, vdd_logic))
+    spice.run(steps, spice.corner_deck("benches/integrator_phase2.sp",
+                                       {"vdd": vdd, "vdd_logic": vdd_logic}))
+    wave = spice.read_wrdata(steps / "phase2.txt", WAVE_COLUMNS)
+    parameters = {"ota_gain_db": ac["dc_gain_db"], "ota_unity_gain_mhz": ac["unity_gain_mhz"]}
+    parameters.update(phase2_parameters(wave, vdd))
+    parameters["comparator_offset_mv"] = 0.0
+    return parameters
+
+
+def write_parameters(path, parameters):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
+
+
+def read_parameters(path):
+    parameters = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        parameters[name] = float(value)
+    return parameters
+
+
+# Model runs
+
+def model_defines(parameters, vdd, temperature, seed):
+    """iverilog -D values for tb/model_tb.sv from the block parameters."""
+    return {
+        "VDDA": vdd,
+        "TEMPERATURE": temperature,
+        "OTA_GAIN": 10 ** (parameters["ota_gain_db"] / 20),
+        "OTA_OFFSET": parameters["ota_offset_mv"] * 1e-3,
+        "KICK": parameters["kick"],
+        "SLEW_UP": parameters["slew_up_v_per_us"] * 1e6,
+        "SLEW_DOWN": parameters["slew_down_v_per_us"] * 1e6,
+        "SETTLING_TAU": parameters["settling_tau_ns"] * 1e-9,
+        "PHASE2_TIME": parameters["phase2_time_ns"] * 1e-9,
+        "RESET_STATE": parameters["reset_state_mv"] * 1e-3,
+        "RELEASE_STATE": parameters["release_state_mv"] * 1e-3,
+        "COMPARATOR_OFFSET": parameters["comparator_offset_mv"] * 1e-3,
+        "SENSOR_SIGMA": sensor_sigma(),
+        "THERMAL_NOISE": "1'b1",
+        "SEED": seed,
+    }
+
+
+def read_codes(text):
+    codes = []
+    for line in text.splitlines():
+        if line.startswith("code "):
+            match = CODE_LINE.match(line)
+            if not match:
+                raise ModelError(f"unparsed line: {line!r}")
+            codes.append((int(match.group(3)), float(match.group(5)), float(match.group(2)) * 1e-9))
+    return codes
+
+
+def run_model(folder, name, defines, bits, conversions, start, stop=None, amplitude=0.0,
+              frequency=SINE_FREQUENCY):
+    """Compiles and runs the model testbench, and returns (code, mean input, time) per conversion."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=conversions,
+                  INPUT_START=start, INPUT_STOP=start if stop is None else stop,
+                  SINE_AMPLITUDE=amplitude, SINE_FREQUENCY=frequency)
+    arguments = [f"-D{key}={value:.9g}" if isinstance(value, float) else f"-D{key}={value}"
+                 for key, value in values.items()]
+    image = folder / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *arguments, *SOURCES],
+                   cwd=ROOT, check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, check=True,
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    codes = read_codes(result.stdout)
+    if len(codes) != conversions:
+        raise ModelError(f"{name}: {len(codes)} codes of {conversions}")
+    with open(folder / f"{name}.csv", "w") as table:
+        table.write("code,fraction,time_s\n")
+        for code, fraction, time in codes:
+            table.write(f"{code},{fraction:.9f},{time:.9g}\n")
+    return codes
+
+
+def dc_code(folder, parameters, vdd, temperature, seed, bits, vin_fraction):
+    """The first code after reset at a DC input, as the transistor bench judges it."""
+    defines = model_defines(parameters, vdd, temperature, seed)
+    codes = run_model(folder, f"dc{bits}", defines, bits, 1, vin_fraction)
+    return codes[0][0]
+
+
+def ramp_linearity(record, bits):
+    """Code 0 never occurs when the reset state decides the first bit as 1, and code 1
+    then holds the bottom over-range."""
+    codes = [code for code, _, _ in record]
+    return measure.linearity(codes, bits, low_code=0 if 0 in codes else 1)
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    parameters = block_parameters(folder / "blocks", vdd, vdd_logic)
+    write_parameters(folder / "parameters.txt", parameters)
+    if "--blocks" in arguments:
+        for name, value in parameters.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    defines = model_defines(parameters, vdd, temperature, seed)
+
+    # 8-bit ramp for INL, 10-bit ramp for DNL, both over-ranged at each end
+    span = (-RAMP_OVERRANGE, 1 + RAMP_OVERRANGE)
+    ramp8 = run_model(folder, "ramp8", defines, 8,
+                      int(256 * (1 + 2 * RAMP_OVERRANGE) * RAMP8_PER_CODE), *span)
+    ramp10 = run_model(folder, "ramp10", defines, 10,
+                       int(1024 * (1 + 2 * RAMP_OVERRANGE) * RAMP10_PER_CODE), *span)
+    linearity8 = ramp_linearity(ramp8, 8)
+    linearity10 = ramp_linearity(ramp10, 10)
+
+    # 10-bit sine
+    amplitude = 0.5 * 10 ** (SINE_LEVEL_DBFS / 20)
+    sine = run_model(folder, "sine10", defines, 10, SINE_CONVERSIONS, 0.5, amplitude=amplitude)
+    times = np.array([time for _, _, time in sine])
+    rate = 1 / float(np.median(np.diff(times)))
+    tone = measure.sndr(np.array([code for code, _, _ in sine], dtype=float), rate,
+                        frequency=SINE_FREQUENCY)
+
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"inl_lsb = {abs(linearity8.worst_inl):.4f}")
+    print(f"inl_code = {linearity8.worst_inl_code}")
+    print(f"dnl8_lsb = {abs(linearity8.worst_dnl):.4f}")
+    print(f"inl10_lsb = {abs(linearity10.worst_inl):.4f}")
+    print(f"dnl_lsb = {abs(linearity10.worst_dnl):.4f}")
+    print(f"dnl_code = {linearity10.worst_dnl_code}")
+    print(f"sndr_db = {tone.sndr:.2f}")
+    print(f"sine_frequency_hz = {tone.frequency:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, spice.SpiceError, subprocess.CalledProcessError, KeyError,
+            ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

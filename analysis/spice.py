@@ -1,0 +1,90 @@
+"""ngspice runs of the project's decks at the corner that signoff hands a command bench."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LOG_ERRORS = ("failed!", "Error:", "ERROR", "Unable to open", "Timestep too small")
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def write_spiceinit(folder):
+    pdk_root = os.environ["PDK_ROOT"]
+    with open(folder / ".spiceinit", "w") as init:
+        init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        for name in OSDI:
+            init.write(f"osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}\n")
+
+
+def corner_deck(bench, parameters, includes=()):
+    """A bench deck behind signoff's header and netlist, with the corner's values last.
+
+    The netlist already holds every listed cell, so a deck's own includes of
+    circuits/ are dropped."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    pdk_root = os.environ["PDK_ROOT"]
+    lines = (ROOT / bench).read_text().splitlines()
+    body = [line for line in lines[1:]
+            if line.strip().lower() != ".end" and not line.lower().startswith(".include circuits/")]
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}",
+                      f".include {pdk_root}/{STANDARD_CELLS}",
+                      *[f".include {path}" for path in includes],
+                      *body, f".param {values}", ".end"]) + "\n"
+
+
+def run(folder, deck_text, log_name="ngspice.log"):
+    """Runs one deck in its own folder and returns the log, failing on any error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / "run.sp").write_text(deck_text)
+    with open(folder / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / log_name).read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"{folder.name}: ngspice exited with {result.returncode}")
+    for marker in LOG_ERRORS:
+        if marker in text:
+            raise SpiceError(f"{folder.name}: ngspice log has '{marker}'")
+    return text
+
+
+def printed_values(text, names):
+    """Values that a deck prints as 'name = value', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SpiceError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"unparsed value: {line!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"missing from the log: {', '.join(missing)}")
+    return found
+
+
+def read_wrdata(path, columns):
+    """wrdata writes a time column before every vector; the vectors come back by name."""
+    import numpy as np
+
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns):
+        raise SpiceError(f"{path.name}: expected {2 * len(columns)} columns")
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        result[name] = data[:, 2 * index + 1]
+    return result

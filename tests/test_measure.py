@@ -1,0 +1,274 @@
+import numpy as np
+import pytest
+
+from analysis import measure
+
+SAMPLES_PER_CODE = 64
+SAMPLE_RATE = 11e3
+RECORD = 16384
+TONE = 0.0377777 * SAMPLE_RATE
+
+
+def ideal_edges(bits):
+    """Lower edges of codes 1 .. top, one LSB apart."""
+    return np.arange(1, 1 << bits, dtype=float)
+
+
+def ramp_codes(edges, samples_per_code=SAMPLES_PER_CODE):
+    """Codes of a uniform ramp from 2 LSB below the first edge to 2 LSB above the last."""
+    count = int(round((edges[-1] - edges[0] + 4) * samples_per_code))
+    ramp = edges[0] - 2 + (np.arange(count) + 0.5) / samples_per_code
+    return np.searchsorted(edges, ramp, side="right")
+
+
+def quantised_sine(bits, amplitude, frequency=TONE, record=RECORD):
+    time = np.arange(record) / SAMPLE_RATE
+    middle = 1 << (bits - 1)
+    return np.floor(middle + amplitude * np.sin(2 * np.pi * frequency * time + 0.3))
+
+
+def ideal_sndr(bits):
+    return 6.02 * bits + 1.76
+
+
+# Linearity
+
+def test_ideal_quantiser_on_a_fine_ramp():
+    for bits in (8, 10):
+        top = (1 << bits) - 1
+        ramp = np.linspace(-1.3, top + 1.7, 37 * (top + 1) + 11)
+        result = measure.linearity(np.clip(np.floor(ramp), 0, top).astype(int), bits)
+        assert np.nanmax(np.abs(result.dnl)) < 0.05
+        assert np.nanmax(np.abs(result.inl)) < 0.05
+        assert result.dnl.size == result.inl.size == top + 1
+        assert np.isnan(result.dnl[0]) and np.isnan(result.dnl[top]) and np.isnan(result.inl[0])
+        assert result.inl[1] == pytest.approx(0, abs=1e-9)
+        assert result.inl[top] == pytest.approx(0, abs=1e-9)
+
+
+def test_exact_uniform_ramp_reads_zero():
+    result = measure.linearity(ramp_codes(ideal_edges(8)), 8)
+    assert np.all(result.dnl[1:-1] == 0)
+    assert np.allclose(result.inl[1:], 0, atol=1e-12)
+    assert result.counts[1] == SAMPLES_PER_CODE
+    assert result.counts[0] == result.counts[255] == 2 * SAMPLES_PER_CODE
+
+
+def test_missing_code_and_its_split_neighbours():
+    for code in (3, 100, 800):
+        edges = ideal_edges(10)
+        edges[code - 1] = edges[code] = code + 0.5
+        result = measure.linearity(ramp_codes(edges), 10)
+        assert result.counts[code] == 0
+        assert result.dnl[code] == pytest.approx(-1, abs=1e-12)
+        assert result.dnl[code - 1] == pytest.approx(0.5, abs=0.02)
+        assert result.dnl[code + 1] == pytest.approx(0.5, abs=0.02)
+        assert result.inl[code] == pytest.approx(0.5, abs=0.02)
+        assert result.inl[code + 1] == pytest.approx(-0.5, abs=0.02)
+        assert result.worst_dnl == pytest.approx(-1, abs=1e-12)
+        assert result.worst_dnl_code == code
+
+
+def test_bottom_end_code_of_one():
+    codes = np.maximum(ramp_codes(ideal_edges(8)), 1)
+    with pytest.raises(ValueError):
+        measure.linearity(codes, 8)
+    result = measure.linearity(codes, 8, low_code=1)
+    assert np.isnan(result.dnl[1]) and np.isnan(result.inl[1])
+    assert np.all(result.dnl[2:-1] == 0)
+    assert np.allclose(result.inl[2:], 0, atol=1e-12)
+
+    # a missing code 5 is still found above the shifted end
+    edges = ideal_edges(8)
+    edges[4] = edges[5] = 5.5
+    result = measure.linearity(np.maximum(ramp_codes(edges), 1), 8, low_code=1)
+    assert result.worst_dnl == pytest.approx(-1, abs=1e-12)
+    assert result.worst_dnl_code == 5
+
+    with pytest.raises(ValueError):
+        measure.linearity(ramp_codes(ideal_edges(8)), 8, low_code=1)
+    with pytest.raises(ValueError):
+        measure.linearity(codes, 8, low_code=2)
+
+
+def test_double_width_code():
+    edges = ideal_edges(8)
+    edges[99] -= 0.5
+    edges[100] += 0.5
+    result = measure.linearity(ramp_codes(edges), 8)
+    assert result.dnl[100] == pytest.approx(1, abs=0.02)
+    assert result.dnl[99] == pytest.approx(-0.5, abs=0.02)
+    assert result.dnl[101] == pytest.approx(-0.5, abs=0.02)
+    assert result.inl[100] == pytest.approx(-0.5, abs=0.02)
+    assert result.inl[101] == pytest.approx(0.5, abs=0.02)
+    assert result.worst_dnl_code == 100
+
+
+def test_worst_dnl_at_a_low_or_a_high_code():
+    for wide, narrow, worst, code in ((0.8, 0.5, 0.8, 30), (0.5, 0.8, -0.8, 220)):
+        edges = ideal_edges(8)
+        edges[29] -= wide / 2
+        edges[30] += wide / 2
+        edges[219] += narrow / 2
+        edges[220] -= narrow / 2
+        result = measure.linearity(ramp_codes(edges), 8)
+        assert result.dnl[30] == pytest.approx(wide, abs=0.02)
+        assert result.dnl[220] == pytest.approx(-narrow, abs=0.02)
+        assert result.worst_dnl == pytest.approx(worst, abs=0.02)
+        assert result.worst_dnl_code == code
+
+
+def test_worst_inl_at_a_low_or_a_high_edge():
+    for low, high, worst, code in ((0.45, -0.3, 0.45, 40), (0.3, -0.45, -0.45, 200)):
+        edges = ideal_edges(8)
+        edges[39] += low
+        edges[199] += high
+        result = measure.linearity(ramp_codes(edges), 8)
+        assert result.inl[40] == pytest.approx(low, abs=0.02)
+        assert result.inl[200] == pytest.approx(high, abs=0.02)
+        assert abs(result.inl[39]) < 0.02 and abs(result.inl[41]) < 0.02
+        assert result.worst_inl == pytest.approx(worst, abs=0.02)
+        assert result.worst_inl_code == code
+
+
+def test_bow_gives_inl_of_its_own_sign():
+    bits = 8
+    size = 1 << bits
+    codes = np.arange(1, size)
+    shape = 4 * (codes - 1) * (size - 1 - codes) / (size - 2) ** 2
+    for peak in (2.0, -2.0):
+        result = measure.linearity(ramp_codes(codes + peak * shape), bits)
+        assert result.worst_inl == pytest.approx(peak, rel=0.02)
+        assert abs(result.worst_inl_code - size // 2) < size // 16
+        assert result.inl[size // 4] == pytest.approx(0.75 * peak, rel=0.03)
+
+
+def test_gain_error_leaves_no_endpoint_inl():
+    result = measure.linearity(ramp_codes(1.1 * ideal_edges(8) + 0.3), 8)
+    assert np.nanmax(np.abs(result.inl)) < 0.03
+    assert np.nanmax(np.abs(result.dnl)) < 0.03
+
+
+def test_linearity_refuses_garbled_codes():
+    good = ramp_codes(ideal_edges(8))
+    with pytest.raises(ValueError):
+        measure.linearity([], 8)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(good, np.nan), 8)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(good, 12.5), 8)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(good, 256), 8)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(good, -1), 8)
+    with pytest.raises(ValueError):
+        measure.linearity([str(code) for code in good], 8)
+    with pytest.raises(ValueError):
+        measure.linearity(good, 7.5)
+    with pytest.raises(ValueError):
+        measure.linearity(good, 0)
+    with pytest.raises(ValueError):
+        measure.linearity(good, True)
+
+
+def test_linearity_refuses_a_thin_or_short_ramp():
+    with pytest.raises(ValueError):
+        measure.linearity(ramp_codes(ideal_edges(8), samples_per_code=3), 8)
+    assert measure.linearity(ramp_codes(ideal_edges(8), samples_per_code=4), 8).worst_dnl == 0
+    codes = ramp_codes(ideal_edges(8))
+    with pytest.raises(ValueError):
+        measure.linearity(codes[codes > 0], 8)
+    with pytest.raises(ValueError):
+        measure.linearity(codes[codes < 255], 8)
+
+
+# SNDR
+
+def test_full_scale_sine_through_ideal_quantisers():
+    for bits in (8, 10, 12):
+        amplitude = (1 << (bits - 1)) * (1 - 1e-9)
+        full = measure.sndr(quantised_sine(bits, amplitude), SAMPLE_RATE)
+        assert full.sndr == pytest.approx(ideal_sndr(bits), abs=0.5)
+        assert full.frequency == pytest.approx(TONE, rel=1e-5)
+        assert full.amplitude == pytest.approx(amplitude, rel=0.005)
+
+        lower = measure.sndr(quantised_sine(bits, amplitude * 10 ** (-3 / 20)), SAMPLE_RATE)
+        assert lower.sndr == pytest.approx(ideal_sndr(bits) - 3, abs=0.5)
+        assert full.sndr - lower.sndr == pytest.approx(3, abs=0.5)
+
+        half = measure.sndr(quantised_sine(bits, amplitude / 2), SAMPLE_RATE)
+        assert full.sndr - half.sndr == pytest.approx(6.02, abs=0.5)
+        assert half.amplitude == pytest.approx(amplitude / 2, rel=0.005)
+
+
+def test_third_harmonic_at_minus_40_dbc():
+    time = np.arange(4096) / SAMPLE_RATE
+    frequency = 0.0712345 * SAMPLE_RATE
+    tone = 1.5 * np.sin(2 * np.pi * frequency * time)
+    samples = 2.0 + tone + 0.015 * np.sin(2 * np.pi * 3 * frequency * time + 1)
+    for given in (None, frequency):
+        result = measure.sndr(samples, SAMPLE_RATE, frequency=given)
+        assert result.sndr == pytest.approx(40, abs=0.5)
+        assert result.frequency == pytest.approx(frequency, rel=1e-5)
+        assert result.amplitude == pytest.approx(1.5, rel=0.005)
+
+
+def test_given_frequency_picks_the_smaller_tone():
+    time = np.arange(4096) / SAMPLE_RATE
+    large, small = 0.05 * SAMPLE_RATE, 0.21 * SAMPLE_RATE
+    samples = np.sin(2 * np.pi * large * time) + 0.1 * np.sin(2 * np.pi * small * time)
+    assert measure.sndr(samples, SAMPLE_RATE).sndr == pytest.approx(20, abs=0.1)
+    result = measure.sndr(samples, SAMPLE_RATE, frequency=small)
+    assert result.sndr == pytest.approx(-20, abs=0.1)
+    assert result.amplitude == pytest.approx(0.1, rel=0.005)
+
+
+def test_sndr_refuses_garbled_records():
+    time = np.arange(4096) / SAMPLE_RATE
+    samples = np.sin(2 * np.pi * 0.1 * SAMPLE_RATE * time)
+    with pytest.raises(ValueError):
+        measure.sndr([], SAMPLE_RATE)
+    with pytest.raises(ValueError):
+        measure.sndr(samples[:63], SAMPLE_RATE)
+    with pytest.raises(ValueError):
+        measure.sndr(np.where(time > time[100], samples, np.nan), SAMPLE_RATE)
+    with pytest.raises(ValueError):
+        measure.sndr(np.append(samples, np.inf), SAMPLE_RATE)
+    for given in (None, 0.1 * SAMPLE_RATE):
+        with pytest.raises(ValueError, match="constant"):
+            measure.sndr(np.full(4096, 128.0), SAMPLE_RATE, frequency=given)
+    with pytest.raises(ValueError):
+        measure.sndr(samples, float("nan"))
+    with pytest.raises(ValueError):
+        measure.sndr(samples, SAMPLE_RATE, frequency=0.6 * SAMPLE_RATE)
+
+
+def test_sndr_refuses_a_tone_near_dc_or_nyquist():
+    time = np.arange(4096) / SAMPLE_RATE
+    for frequency in (8 / 4096 * SAMPLE_RATE, (2048 - 3) / 4096 * SAMPLE_RATE):
+        with pytest.raises(ValueError):
+            measure.sndr(np.sin(2 * np.pi * frequency * time), SAMPLE_RATE)
+    assert measure.sndr(np.sin(2 * np.pi * 12 / 4096 * SAMPLE_RATE * time), SAMPLE_RATE).sndr > 100
+
+
+def test_drift_inside_the_dc_lobe_is_left_out():
+    time = np.arange(4096) / SAMPLE_RATE
+    drift = 0.5 * np.cos(2 * np.pi * SAMPLE_RATE / 4096 * time)
+    samples = np.sin(2 * np.pi * 0.1 * SAMPLE_RATE * time)
+    assert measure.sndr(samples + drift, SAMPLE_RATE).sndr > 80
+
+
+# Spectrum
+
+def test_spectrum_reads_a_tone_on_a_bin_at_its_level():
+    time = np.arange(4096) / SAMPLE_RATE
+    frequency = 300 / 4096 * SAMPLE_RATE
+    samples = 64 * np.sin(2 * np.pi * frequency * time)
+    frequencies, level = measure.spectrum(samples, SAMPLE_RATE, full_scale=128)
+    assert frequencies.size == level.size == 2049
+    assert frequencies[np.argmax(level)] == pytest.approx(frequency)
+    assert level.max() == pytest.approx(-6.02, abs=0.01)
+    _, relative = measure.spectrum(samples, SAMPLE_RATE)
+    assert relative.max() == pytest.approx(0, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.spectrum(samples, SAMPLE_RATE, full_scale=0)
