@@ -2,11 +2,67 @@ Vasil-count datasheet
 =====================
 
 Vasil-count is a first-order incremental delta-sigma ADC for one single-ended
-channel of an AMR angle sensor. The modulator runs from 3.0 to 3.6 V on sg13_hv
-devices and the decimator with its conversion control runs on sg13g2_stdcell at
-1.2 V. The OTA and the integrator are drawn, and every figure of a row that holds
-them comes from their extraction. The other blocks run on their schematics with
-estimated wire loads. The run that made each table is named under it.
+channel of an AMR angle sensor. From a 2.86 MHz clock it gives 8 bits at 11.0
+kS/s or 10 bits at 2.78 kS/s, and the code is the input's fraction of the supply,
+so the conversion is ratiometric to the bridge supply. The modulator runs from 3.0
+to 3.6 V on sg13_hv devices and the decimator with its conversion control runs on
+sg13g2_stdcell at 1.2 V. The OTA and the integrator are drawn, and every figure of
+a row that holds them comes from their extraction. The other blocks run on their
+schematics with estimated wire loads. Records too long for the transistors come
+from the real-number model (doc/model.rst). The run that made each table is named
+under it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Meaning
+   * - vin
+     - in
+     - vdda
+     - Sensor output, 0 to vdda, from a source of up to 2 kOhm
+   * - vcm
+     - in
+     - vdda
+     - Common mode, vdda/2, through 1 kOhm with 10 pF in the benches
+   * - ibias
+     - in
+     - vdda
+     - 10 uA bias current, sunk from vdda
+   * - clock
+     - in
+     - vddd
+     - 2.86 MHz
+   * - reset_n
+     - in
+     - vddd
+     - Asynchronous assert, synchronous release through two flip-flops
+   * - long_conversion
+     - in
+     - vddd
+     - 0 for 8 bits (256 clocks), 1 for 10 bits (1024 clocks), taken at the end of
+       each conversion's reset phase
+   * - code[9:0]
+     - out
+     - vddd
+     - Saturated count, LSB-aligned, held until the next code
+   * - code_valid
+     - out
+     - vddd
+     - One-clock pulse at every new code
+   * - code_long
+     - out
+     - vddd
+     - Length of the conversion that gave code
+   * - vdda, vddd, vss
+     - supply
+     -
+     - 3.0 to 3.6 V for the modulator, 1.08 to 1.32 V for the logic, one ground
 
 Operation
 ---------
@@ -94,11 +150,11 @@ the rows' figures measured again after the correction agree with them to 1 ps.
 Results
 -------
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit 91b52c0,
-each the worst over the locked corners. Rows on the OTA, the integrator and the
-whole ADC ran on the extraction of the drawn OTA and integrator, with the other
-blocks on their schematics. The clock, comparator, sampler and DAC rows ran on
-schematics alone.
+Each row's worst figure over the corners that it runs at. The rows down to
+logic_power are the specification's, and the rest are the project's own. Source
+says what was simulated: the extraction of the drawn OTA and integrator with the
+other blocks on their schematics, the schematics alone, the model with block
+parameters from the extraction, the RTL, or the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -107,86 +163,204 @@ schematics alone.
      - Limit
      - Worst
      - Where
+     - Source
+     - Run
    * - adc10_code_error_typical
      - at most 4 LSB
      - 0.6 LSB
      - typical, 10%
+     - extraction
+     - CI
    * - adc8_code_error
      - at most 2 LSB
      - 0.4 LSB
      - every corner, 10% and 90%
-   * - adc8_scale_ends
-     - at most 2 LSB
-     - 1 LSB
-     - typical, 0% and 100%
+     - extraction
+     - CI
    * - modulator_power
      - at most 0.7 mW
      - 0.350 mW
      - typical, 50%
+     - extraction
+     - CI
    * - ota_dc_gain
      - at least 60 dB
      - 75.7 dB
      - slow_hot
+     - extraction
+     - CI
    * - ota_phase_margin
      - at least 60 deg
      - 72.0 deg
      - fast_cold, reset
+     - extraction
+     - CI
    * - ota_offset
      - within 13 mV
      - -6.4 to 6.0 mV
      - typical, mean +/- 3s of 20
+     - extraction
+     - CI
+   * - model_agreement
+     - at most 1 LSB
+     - 0 LSB
+     - typical, 10, 50 and 90%
+     - model against extraction
+     - adc8
+   * - model_inl
+     - at most 1 LSB
+     - 0.048 LSB
+     - slow_hot, code 242
+     - model
+     - plots
+   * - model_sndr (stretch)
+     - at least 54 dB
+     - 58.9 dB
+     - slow_hot
+     - model
+     - plots
+   * - model_dnl (stretch)
+     - at most 0.5 LSB
+     - 0.126 LSB
+     - slow_hot, code 78
+     - model
+     - plots
+   * - logic_bench
+     - 0 failures
+     - 0
+     - Icarus, around the model
+     - RTL
+     - CI
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - Icarus
+     - RTL
+     - CI
+   * - logic_routing
+     - 0 violations
+     - 0
+     - after detailed routing
+     - OpenROAD
+     - flow
+   * - logic_setup_slack
+     - at least 0 ns
+     - 9.23 ns
+     - slow, 5% derate
+     - OpenROAD
+     - flow
+   * - logic_hold_slack
+     - at least 0 ns
+     - 0.109 ns
+     - fast, 5% derate
+     - OpenROAD
+     - flow
+   * - logic_power (stretch)
+     - reported
+     - 10.1 uW
+     - typical, 1.2 V
+     - OpenROAD
+     - flow
+   * - adc8_scale_ends
+     - at most 2 LSB
+     - 1 LSB
+     - typical, 0% and 100%
+     - extraction
+     - CI
    * - lu_b_worst_um
      - at most 20 um
      - 6.75 um
      - integrator layout
+     - layout
+     - CI
    * - wide_spacing_shortfalls
      - 0
      - 0
      - integrator layout
+     - layout
+     - CI
    * - clock_upshift_delay
      - at most 10 ns
      - 1.44 ns
      - slow_hot
+     - schematic
+     - CI
    * - clock_upshift_delay_crossing
      - at most 10 ns
      - 1.02 ns
      - slow_cold at vdda 3.6 V
+     - schematic
+     - CI
    * - clock_nonoverlap
      - 1 to 8 ns
      - 1.64 ns
      - fast_cold
+     - schematic
+     - CI
    * - clock_late_delay_min, clock_late_delay_max
      - 1 to 4 ns
      - 1.36 and 3.04 ns
      - fast_cold, slow_hot
+     - schematic
+     - CI
    * - clock_phase2_width
      - at least 155 ns
      - 168.4 ns
      - slow_hot
+     - schematic
+     - CI
    * - strobe_after_dac_off
      - at least 0 ns
      - 0.97 ns
      - fast_cold
+     - schematic
+     - CI
    * - strobe_before_sample
      - at least 0 ns
      - 2.15 ns
      - fast_cold
+     - schematic
+     - CI
    * - comparator_delay
      - at most 20 ns
      - 1.72 ns
      - slow_hot
+     - schematic
+     - CI
    * - comparator_decisions
      - 0
      - 0
      - nominal devices
+     - schematic
+     - CI
    * - sampler_settling
      - within 0.1 mV
      - 0.0042 mV
      - slow_hot
+     - schematic
+     - CI
    * - dac_settling
      - within 0.1 mV
      - -0.004 mV
      - slow_hot
+     - schematic
+     - CI
+
+The runs:
+
+- CI: the `signoff run` of `.ci/run` on a clean clone of commit 91b52c0. No
+  circuit, layout or RTL has changed since, and the logic bench now runs around the
+  model with its ideal defaults.
+- plots: `make plots` on the sources of commit 6374910, which runs the model bench at
+  slow_hot and integrator_loop at fast_cold under signoff sim.
+- adc8: `signoff sim signoff/vasil_count.toml adc8 --corner typical` on the same
+  sources, five inputs.
+- flow: `signoff sim signoff/vasil_count.toml flow --corner typical` on the same
+  sources.
+
+model_agreement runs at every corner in CI. Outside CI it was run at typical only,
+where the model gave codes 26, 128 and 230 like the transistors, and 1 and 255 at
+0% and 100% (the scale ends, below).
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
@@ -204,6 +378,14 @@ decision. At 0% a first decision of 1 is counted once and every later decision i
 0, which gives code 1 rather than 0. At 100% every decision after the first is 1,
 and the count saturates at 255 for an ideal 256. Both are 1 LSB from ideal.
 
+The model carries the same cause. Its block simulations put the output 0.07 to
+0.16 mV above vcm at the end of reset over the four corners (model_blocks under
+signoff sim on the sources of commit 6374910), above the nominal comparator's
+threshold, so its first decision is 1 as well. At typical it gave codes 1 and 255
+at 0% and 100%, the same as the transistors (adc8 run). For the same reason code 0
+never occurs in the model's ramps, so code 1 holds the bottom over-range in the
+INL and DNL histograms.
+
 Retried runs
 ~~~~~~~~~~~~
 
@@ -213,14 +395,49 @@ the 3 ns step) and adc8 at slow_cold with 50% input (at 16.0 us, and again at
 62.9 us on the 3 ns step, then passed with 1 ns). doc/design_notes.rst keeps the
 three attempts at the cause.
 
+Linearity and spectrum
+----------------------
+
+These come from the model with block parameters of slow_hot, where the OTA is
+slowest (the plots run). doc/model.rst gives its equations and parameters.
+
+.. image:: transfer_inl8.png
+
+The 8-bit transfer on a ramp from -1% to 101% of supply, 16 conversions a code,
+and the endpoint-fit INL from the code density. The worst INL is 0.048 LSB at
+code 242. The sawtooth is the record's own resolution: the ramp gives 16.07
+conversions a code, so most codes count 16 and every sixteenth or so 17, and one
+count is 1/16 LSB. The finite gain (75.7 dB) is only a leak of about a/A a clock,
+whose error is linear in the input and leaves the endpoint fit, and every step
+settles to well under a millivolt, so nothing in the model bends the transfer.
+
+.. image:: dnl10.png
+
+The 10-bit DNL on the same ramp at 8 conversions a code. The worst is 0.126 LSB
+at code 78. Every code counts 8, 7 or 9, so each spike is one count, the
+resolution of this record.
+
+.. image:: spectrum10.png
+
+The -3 dBFS, 200 Hz sine in 10-bit mode, 1024 codes at 2782 S/s with the sensor
+noise and kT/C noise, windowed with a 4-term Blackman-Harris. The SNDR is 58.9 dB,
+against 59.0 dB for an ideal 10-bit quantiser at -3 dBFS.
+
+The planted fault of the tail units (a quarter of the tail and slew current, in
+the schematic and the layout alike) slows the slew at slow_hot from 13.7 to 3.5
+V/us and stretches τ from 18 to 46 ns. Phase 2 then ends with the output still
+slewing, and the model's INL becomes 5.80 LSB (SNDR 35.1 dB), so model_inl fails
+(signoff sim of the model at slow_hot on a patched copy).
+
 Loop gain
 ---------
 
 .. image:: loop_gain.png
 
-The integrator's loop gain in each switch state at the typical corner, from
-benches/integrator_loop.sp (Tian's double injection) under signoff sim. The plot
-is written by analysis/plots.py from that run folder.
+The integrator's loop gain in each switch state at fast_cold, where the phase
+margin is smallest, from benches/integrator_loop.sp (Tian's double injection) on
+the extracted integrator (the plots run). analysis/plots.py writes the plot from
+that run folder.
 
 Layout
 ------
@@ -281,20 +498,84 @@ extraction gives 50.0 fF on sum (26.5 fF of it in the integrator's own wiring, 1
 fF of which is coupling to feedback in parallel with Ci, the rest in the OTA) and
 31.9 fF on out (from ``signoff extract signoff/integrator.toml integrator``).
 
+Logic
+-----
+
+The decimator and conversion control (rtl/adc_logic.sv over
+rtl/conversion_control.sv and rtl/decimator.sv) go through the kit's stock
+OpenROAD flow on sg13g2_stdcell by analysis/flow.py, with flow/config.mk and
+flow/constraint.sdc. The clock is 349.7 ns, with a 5% derate (0.95 early, 1.05
+late) on every path. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners together and loads the typical one for power.
+
+.. list-table:: The flow run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells
+     - 251, in a 92.16 x 90.72 um core at 49% utilisation
+   * - Violations after detailed routing
+     - 0
+   * - Worst setup slack, slow and fast
+     - 9.23 and 9.69 ns
+   * - Worst hold slack, slow and fast
+     - 0.335 and 0.109 ns
+   * - Power at typical, 1.2 V
+     - 10.1 uW
+
+The worst setup slack belongs to the 10 ns bound on the wire from reset_n, which
+ends on a two-flop synchroniser. The worst clocked setup path, decision into the
+falling-edge capture register, has 134 ns of slack. The worst hold slack is
+code_valid to its output at the fast corner. The power uses the flow's default
+switching activity.
+
 Power
 -----
 
-At 3.3 V and the typical corner the modulator takes 95.9 uA from vdda and 0.05 uA
-from vddd over a whole 8-bit conversion, 0.349 mW with the 10 uA bias counted at
-vdda (schematic, adc8 at 50% input in the CI run of commit ed9263c). With the OTA
-and integrator extracted it is 0.350 mW (CI run of commit 91b52c0). Of that, the
-OTA takes 84 uA, the comparator about 5 uA and the clock generator about 6 uA, from
-their own block benches at typical (schematic).
+.. list-table:: Modulator at 3.3 V, typical corner
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Source
+   * - OTA with its bias branches
+     - 84 uA
+     - ota block bench, schematic
+   * - bias input
+     - 10 uA
+     - ibias
+   * - clock generator and level shifters
+     - about 6 uA
+     - clock_generator bench, schematic
+   * - comparator
+     - about 5 uA
+     - comparator bench, schematic
+   * - sampler and DAC charge, and the rest
+     - about 1 uA
+     - the difference
+   * - whole modulator, vdda
+     - 95.9 uA
+     - adc8 at 50%, schematic
+
+The whole modulator takes 0.349 mW with the bias counted at vdda (schematic, adc8
+at 50% input in the CI run of commit ed9263c), and 0.350 mW with the OTA and the
+integrator extracted (CI run of commit 91b52c0). The logic takes 10.1 uW at 1.2 V
+(flow run).
 
 Limits of this release
 ----------------------
 
-The sampler, DAC, comparator and clock generator are not drawn. The real-number
-model, the OpenROAD flow and the circuit fault that must move a model figure are not
-built yet. signoff/pending lists each
-of them.
+- The sampler, DAC, comparator and clock generator are not drawn, and the logic
+  is placed and routed on its own. There is no top-level layout.
+- ngspice's devices are silent in transient, so the transistor runs carry the
+  sensor's noise alone. The model adds kT/C of Cs.
+- The model takes the comparator offset as 0, the nominal device, and has no
+  input clamp, so its ramps run past both rails.
+- A few whole-ADC runs stall with "timestep too small" while the comparator
+  regenerates, and analysis/adc.py reruns them with a smaller maximum step. The
+  cause is not found (doc/design_notes.rst).
+- CI takes about an hour on 8 cores, against the aim of 30 minutes
+  (doc/timing.rst).
+- The flow uses the Liberty views of its own platform folder (revision 0.1.3),
+  not the kit's newer ones.

@@ -201,3 +201,24 @@ The extracted whole-ADC deck is slower
    1.8 CPU seconds a clock on the same loaded machine. The extraction has 74 MOS
    instances in these two cells (every finger and 10 dummies) against 39, and 168
    coupling capacitors. The adc8 and adc10 time-outs are 40 and 100 minutes now.
+
+Model and flow
+--------------
+
+Code 0 never occurs in the model's ramps
+   The first 8-bit ramp ended with "the ramp must reach both end codes", although
+   it started 1% below ground. Reset leaves the integrator about 0.1 mV above the
+   comparator's threshold, so the first decision is always 1 and the smallest code
+   is 1, as on the transistors. The code-density measurement now takes the bottom
+   end code as an argument, and analysis/model.py gives it 1 when no code 0
+   occurs, so code 1 holds the bottom over-range.
+
+The model's image was not found from a relative run folder
+   vvp ran in the run folder with the image's path relative to the project, and
+   exited with 255. run_model now resolves the folder first.
+
+The phase-2 step could read a slewing output as settled
+   A synthetic step with a slew rate far too low for the stretched phase 2 gave
+   a slew rate and a time constant instead of an error, because the value at the
+   end of the window was taken as final. step_response now fails when the output
+   still moves by more than 1 mV over the last 100 ns.

@@ -153,7 +153,9 @@ crossings).
      - medium
      - The fault that must move a model figure cuts the OTA's tail and slew
        current, so phase 2 stops settling at slow_hot.
-     - Built with the model. It stays on signoff/pending until then.
+     - The fault tests/faults/ota_tail_current.patch (tail units typed 3u for
+       12u, schematic and layout) fails model_inl. Under it the model's INL is
+       5.80 LSB at slow_hot, against 0.048 LSB without it.
    * - D4
      - CI had no room for two analog configurations, the extraction's extra
        nodes and the stall retry in a serial run.
@@ -174,9 +176,11 @@ crossings).
      - The ends of the range were not characterised. At typical, 0% of supply
        gave code 1 and 100% gave 255.
      - low
-     - The datasheet gives the zero- and full-scale codes and their cause.
+     - The datasheet gives the zero- and full-scale codes and their cause, and
+       the model carries the reset state that decides the first bit.
      - Row adc8_scale_ends (8 bits at 0% and 100% of supply, typical, at most
-       2 LSB).
+       2 LSB), whose adc8 runs also print the model's codes (1 and 255 at
+       typical, like the transistors).
    * - V3
      - slow_cold at 50% of supply stalled in every CI run and passed only on the
        retry with a 1 ns step.

@@ -69,6 +69,36 @@ adc10 run. The whole ``.ci/run`` on a clean clone of commit 91b52c0 took 3324 s 
 minutes each, and the drawn cells' configurations finished beside the main one in
 its first 6 minutes.
 
+The model and the flow
+----------------------
+
+The third stage adds these runs to signoff's spec and fault checks. Each figure is
+the wall time of one run under signoff sim on the sources of commit 6374910, with
+five to seven jobs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Count in CI
+     - Wall time of one
+   * - adc8, with the block simulations and the model after the transistors
+     - 14 (12 at the corners, 2 at the scale ends)
+     - about 15 min, of which about 2 min are the block simulations
+   * - model (blocks 2 min, 8-bit ramp 1 min, 10-bit ramp 7 min, sine 1 min)
+     - 2 (the row and the fault that aims at model_inl)
+     - about 11 min
+   * - flow, on two cores
+     - 1
+     - about 2.5 min
+
+The three adc10 runs stay the longest at about 50 minutes each, and the 14 adc8
+runs add about 210 CPU minutes on the four or five job slots beside them, so CI
+now takes about an hour on 8 cores. The 30-minute aim cannot be met while the
+10-bit row runs one whole conversion on the extracted core at about 3.3 CPU
+seconds a clock. The measured wall time of the CI run is given below once it has
+run.
+
 Step and tolerance
 ------------------
 
