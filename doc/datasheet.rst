@@ -206,25 +206,25 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - 0 LSB
      - typical, 10, 50 and 90%
      - model against extraction
-     - adc8
+     - CI
    * - model_inl
      - at most 1 LSB
      - 0.048 LSB
      - slow_hot, code 242
      - model
-     - plots
+     - CI
    * - model_sndr (stretch)
      - at least 54 dB
      - 58.9 dB
      - slow_hot
      - model
-     - plots
+     - CI
    * - model_dnl (stretch)
      - at most 0.5 LSB
      - 0.126 LSB
      - slow_hot, code 78
      - model
-     - plots
+     - CI
    * - logic_bench
      - 0 failures
      - 0
@@ -242,25 +242,25 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - 0
      - after detailed routing
      - OpenROAD
-     - flow
+     - CI
    * - logic_setup_slack
      - at least 0 ns
      - 9.23 ns
      - slow, 5% derate
      - OpenROAD
-     - flow
+     - CI
    * - logic_hold_slack
      - at least 0 ns
      - 0.109 ns
      - fast, 5% derate
      - OpenROAD
-     - flow
+     - CI
    * - logic_power (stretch)
      - reported
      - 10.1 uW
      - typical, 1.2 V
      - OpenROAD
-     - flow
+     - CI
    * - adc8_scale_ends
      - at most 2 LSB
      - 1 LSB
@@ -346,21 +346,15 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-The runs:
+CI is the `signoff run` of `.ci/run` on a clean clone of commit 8dec7c4, which
+ended SIGNOFF PASS for every configuration in 4358 s on 8 cores. The model rows
+are from the model bench that it ran at slow_hot. The plots below come from
+`make plots` on the sources of commit 6374910 (the plots run), which has the same
+model, circuits and layouts, and it gave the same model figures.
 
-- CI: the `signoff run` of `.ci/run` on a clean clone of commit 91b52c0. No
-  circuit, layout or RTL has changed since, and the logic bench now runs around the
-  model with its ideal defaults.
-- plots: `make plots` on the sources of commit 6374910, which runs the model bench at
-  slow_hot and integrator_loop at fast_cold under signoff sim.
-- adc8: `signoff sim signoff/vasil_count.toml adc8 --corner typical` on the same
-  sources, five inputs.
-- flow: `signoff sim signoff/vasil_count.toml flow --corner typical` on the same
-  sources.
-
-model_agreement runs at every corner in CI. Outside CI it was run at typical only,
-where the model gave codes 26, 128 and 230 like the transistors, and 1 and 255 at
-0% and 100% (the scale ends, below).
+model_agreement was 0 LSB in all 14 adc8 runs of that CI: the model gave codes 26,
+128 and 230 at every corner like the transistors, and 1 and 255 at 0% and 100%
+(the scale ends, below).
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
@@ -382,7 +376,7 @@ The model carries the same cause. Its block simulations put the output 0.07 to
 0.16 mV above vcm at the end of reset over the four corners (model_blocks under
 signoff sim on the sources of commit 6374910), above the nominal comparator's
 threshold, so its first decision is 1 as well. At typical it gave codes 1 and 255
-at 0% and 100%, the same as the transistors (adc8 run). For the same reason code 0
+at 0% and 100%, the same as the transistors (CI). For the same reason code 0
 never occurs in the model's ramps, so code 1 holds the bottom over-range in the
 INL and DNL histograms.
 
@@ -426,8 +420,9 @@ against 59.0 dB for an ideal 10-bit quantiser at -3 dBFS.
 The planted fault of the tail units (a quarter of the tail and slew current, in
 the schematic and the layout alike) slows the slew at slow_hot from 13.7 to 3.5
 V/us and stretches τ from 18 to 46 ns. Phase 2 then ends with the output still
-slewing, and the model's INL becomes 5.80 LSB (SNDR 35.1 dB), so model_inl fails
-(signoff sim of the model at slow_hot on a patched copy).
+slewing, and the model's INL becomes 5.80 LSB (SNDR 35.1 dB), so model_inl fails.
+The INL is from the fault check of the CI, and the SNDR from signoff sim of the
+model at slow_hot on a patched copy.
 
 Loop gain
 ---------
@@ -508,7 +503,7 @@ flow/constraint.sdc. The clock is 349.7 ns, with a 5% derate (0.95 early, 1.05
 late) on every path. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners together and loads the typical one for power.
 
-.. list-table:: The flow run
+.. list-table:: The flow run of the CI
    :header-rows: 1
 
    * - Figure
@@ -560,8 +555,8 @@ Power
 
 The whole modulator takes 0.349 mW with the bias counted at vdda (schematic, adc8
 at 50% input in the CI run of commit ed9263c), and 0.350 mW with the OTA and the
-integrator extracted (CI run of commit 91b52c0). The logic takes 10.1 uW at 1.2 V
-(flow run).
+integrator extracted (CI runs of commits 91b52c0 and 8dec7c4). The logic takes 10.1 uW at 1.2 V
+(CI).
 
 Limits of this release
 ----------------------

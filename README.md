@@ -49,11 +49,9 @@ project's own rows too, and names the run behind each figure.
 | logic_hold_slack | at least 0 ns | 0.109 ns | fast, 5% derate | OpenROAD |
 | logic_power (stretch) | reported | 10.1 uW | typical, 1.2 V | OpenROAD |
 
-The transistor, layout and logic-bench rows are from the `signoff run` of `.ci/run`
-on a clean clone of commit 91b52c0 (3324 s on 8 cores), and no circuit, layout or
-RTL has changed since. The model and flow rows are from `make plots` and
-`signoff sim` runs on the sources of commit 6374910. model_agreement was run
-outside CI at typical only.
+Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
+8dec7c4, which took 4358 s on 8 cores. All three configurations ended SIGNOFF
+PASS, signoff/pending is empty, and each of the six planted faults was caught.
 
 ## Use
 
