@@ -114,9 +114,6 @@ def spice_number(value):
 
 
 def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_step=None):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    pdk_root = os.environ["PDK_ROOT"]
     if not VVP.is_file():
         raise BenchError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
 
@@ -126,8 +123,6 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
         link.unlink()
     link.symlink_to(VVP)
 
-    spice.write_spiceinit(folder)
-
     points = sensor_pwl(vin_fraction * vdd, conversion_clocks(bits) + 20, seed)
     with open(folder / "sensor.inc", "w") as sensor:
         sensor.write("vsensor sensor_open 0 pwl(\n")
@@ -135,27 +130,13 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
             sensor.write(f"+ {spice_number(time)} {spice_number(value)}\n")
         sensor.write("+ )\n")
 
-    deck = (ROOT / "benches" / "adc.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if line.strip().lower() != ".end"]
-    run = [deck[0],
-           f".include {header}",
-           f".include {netlist}",
-           f".include {ROOT / 'circuits' / 'modulator.sp'}",
-           f".include {pdk_root}/{spice.STANDARD_CELLS}",
-           *body,
-           f".param vdd={vdd} vdd_logic={vdd_logic} vin_fraction={vin_fraction} long={int(bits == 10)}",
-           f".param conversion_clocks={conversion_clocks(bits)} "
-           f"stop_time={spice_number(stop or stop_time(bits))}",
-           *([f".param max_step={spice_number(max_step)}"] if max_step else []),
-           ".end"]
-    (folder / "run.sp").write_text("\n".join(run) + "\n")
-
-
-def run_ngspice(folder, log_name):
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    return result.returncode, (folder / log_name).read_text(errors="replace")
+    parameters = {"vdd": vdd, "vdd_logic": vdd_logic, "vin_fraction": vin_fraction,
+                  "long": int(bits == 10), "conversion_clocks": conversion_clocks(bits),
+                  "stop_time": stop or stop_time(bits)}
+    if max_step:
+        parameters["max_step"] = max_step
+    return spice.corner_deck("benches/adc.sp", parameters,
+                             includes=[ROOT / "circuits" / "modulator.sp"])
 
 
 def main(argv=None):
@@ -181,8 +162,8 @@ def main(argv=None):
     if args.slice:
         clocks = 1 + RESET_CLOCKS + 1.25 + SYNCHRONISER_CLOCKS + CONVERSION_RESET_CLOCKS + args.slice
     stop = clocks and RAMP + clocks * PERIOD
-    write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop)
-    returncode, text = run_ngspice(folder, "ngspice.log")
+    deck = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop)
+    returncode, text = spice.simulate(folder, deck, "ngspice.log")
     retries = 0
     # A run now and then stalls while the comparator regenerates, at a point set by
     # the step history. Another maximum step passes it, so the run is repeated with
@@ -191,12 +172,11 @@ def main(argv=None):
         if returncode == 0 or "Timestep too small" not in text:
             break
         retries += 1
-        write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
-                  max_step=max_step)
-        returncode, text = run_ngspice(folder, f"ngspice_retry{retries}.log")
+        deck = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
+                         max_step=max_step)
+        returncode, text = spice.simulate(folder, deck, f"ngspice_retry{retries}.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}")
+    spice.check_log(folder, returncode, text, markers=())
     if args.slice:
         if "adc_code_time_s" not in text:
             raise BenchError("the slice did not reach its measures")
@@ -205,9 +185,7 @@ def main(argv=None):
         print(f"slice_cpu_s = {cpu:.1f}")
         print(f"cpu_s_per_clock = {cpu / clocks:.3f}")
         return 0
-    for marker in ("failed!", "Error:", "ERROR", "Unable to open"):
-        if marker in text:
-            raise BenchError(f"ngspice log has '{marker}'")
+    spice.check_log(folder, returncode, text, markers=spice.STOP_MARKERS)
 
     codes, values = read_log(text)
     time, code = first_code(codes, args.bits)

@@ -14,17 +14,25 @@ BENCHES = {
 }
 
 
-def run_bench(figure, sources, folder):
-    image = folder / f"{figure}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *RTL, *sources],
+def icarus(name, sources, folder, defines=()):
+    """Compiles sources with the RTL in Icarus, runs them in folder and returns stdout."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *defines, *RTL, *sources],
                    cwd=ROOT, check=True)
     result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, check=True,
                             capture_output=True, text=True)
-    (folder / f"{figure}.log").write_text(result.stdout + result.stderr)
-    values = re.findall(rf"^{figure} = (\d+)$", result.stdout, re.MULTILINE)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result.stdout
+
+
+def run_bench(figure, sources, folder):
+    stdout = icarus(figure, sources, folder)
+    values = re.findall(rf"^{figure} = (\d+)$", stdout, re.MULTILINE)
     if len(values) != 1:
         raise RuntimeError(f"{figure}: expected one summary line, found {len(values)}")
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
     return int(values[0])

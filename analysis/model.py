@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from analysis import measure, spice
+from analysis import logic, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.86e6
@@ -25,8 +25,7 @@ SENSOR_NOISE_DENSITY = 30e-9
 STEPS = ({"name": "down", "vin_fraction": 0.1, "bit": 1},
          {"name": "up", "vin_fraction": 0.9, "bit": 0})
 WAVE_COLUMNS = ["out", "vcm", "sum", "phase2", "phase2_late", "reset"]
-SOURCES = ["rtl/adc_logic.sv", "rtl/conversion_control.sv", "rtl/decimator.sv",
-           "model/modulator.sv", "tb/model_tb.sv"]
+MODEL_SOURCES = ["model/modulator.sv", "tb/model_tb.sv"]
 CODE_LINE = re.compile(r"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+)\s*$")
 
 # records of the model bench
@@ -236,14 +235,6 @@ def write_parameters(path, parameters):
     path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
 
 
-def read_parameters(path):
-    parameters = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        parameters[name] = float(value)
-    return parameters
-
-
 # Model runs
 
 def model_defines(parameters, vdd, temperature, seed):
@@ -281,23 +272,16 @@ def read_codes(text):
 def run_model(folder, name, defines, bits, conversions, start, stop=None, amplitude=0.0,
               frequency=SINE_FREQUENCY):
     """Compiles and runs the model testbench, and returns (code, mean input, time) per conversion."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=conversions,
                   INPUT_START=start, INPUT_STOP=start if stop is None else stop,
                   SINE_AMPLITUDE=amplitude, SINE_FREQUENCY=frequency)
     arguments = [f"-D{key}={value:.9g}" if isinstance(value, float) else f"-D{key}={value}"
                  for key, value in values.items()]
-    image = folder / f"{name}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *arguments, *SOURCES],
-                   cwd=ROOT, check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, check=True,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    codes = read_codes(result.stdout)
+    stdout = logic.icarus(name, MODEL_SOURCES, folder, arguments)
+    codes = read_codes(stdout)
     if len(codes) != conversions:
         raise ModelError(f"{name}: {len(codes)} codes of {conversions}")
-    with open(folder / f"{name}.csv", "w") as table:
+    with open(pathlib.Path(folder) / f"{name}.csv", "w") as table:
         table.write("code,fraction,time_s\n")
         for code, fraction, time in codes:
             table.write(f"{code},{fraction:.9f},{time:.9g}\n")
@@ -318,8 +302,7 @@ def ramp_linearity(record, bits):
     return measure.linearity(codes, bits, low_code=0 if 0 in codes else 1)
 
 
-def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
+def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
@@ -328,10 +311,6 @@ def main(argv=None):
 
     parameters = block_parameters(folder / "blocks", vdd, vdd_logic)
     write_parameters(folder / "parameters.txt", parameters)
-    if "--blocks" in arguments:
-        for name, value in parameters.items():
-            print(f"{name} = {value:.6g}")
-        return 0
     defines = model_defines(parameters, vdd, temperature, seed)
 
     # 8-bit ramp for INL, 10-bit ramp for DNL, both over-ranged at each end

@@ -42,9 +42,13 @@ def read_record(folder, name):
     return data[:, 0].astype(int), data[:, 1], data[:, 2]
 
 
+def record_linearity(folder, name, bits):
+    codes, fractions, times = read_record(folder, name)
+    return fractions, codes, model.ramp_linearity(list(zip(codes, fractions, times)), bits)
+
+
 def transfer_plot(folder, output):
-    codes, fractions, _ = read_record(folder, "ramp8")
-    result = model.ramp_linearity(list(zip(codes, fractions, fractions)), 8)
+    fractions, codes, result = record_linearity(folder, "ramp8", 8)
     figure, (transfer, inl) = plt.subplots(2, 1, figsize=(6, 5))
     transfer.plot(fractions * 256, codes, linewidth=0.6)
     transfer.plot([0, 256], [0, 256], color="grey", linewidth=0.4, linestyle="--")
@@ -62,8 +66,7 @@ def transfer_plot(folder, output):
 
 
 def dnl_plot(folder, output):
-    codes, fractions, _ = read_record(folder, "ramp10")
-    result = model.ramp_linearity(list(zip(codes, fractions, fractions)), 10)
+    _, _, result = record_linearity(folder, "ramp10", 10)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(np.arange(result.dnl.size), result.dnl, drawstyle="steps-mid", linewidth=0.5)
     axis.set_xlabel("code")

@@ -8,7 +8,8 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-LOG_ERRORS = ("failed!", "Error:", "ERROR", "Unable to open", "Timestep too small")
+STOP_MARKERS = ("failed!", "Error:", "ERROR", "Unable to open")
+LOG_ERRORS = STOP_MARKERS + ("Timestep too small",)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -42,20 +43,29 @@ def corner_deck(bench, parameters, includes=()):
                       *body, f".param {values}", ".end"]) + "\n"
 
 
-def run(folder, deck_text, log_name="ngspice.log"):
-    """Runs one deck in its own folder and returns the log, failing on any error."""
+def simulate(folder, deck_text, log_name="ngspice.log"):
+    """Writes and runs one deck in its own folder, and returns ngspice's status and log."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "run.sp").write_text(deck_text)
     with open(folder / log_name, "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    text = (folder / log_name).read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"{folder.name}: ngspice exited with {result.returncode}")
-    for marker in LOG_ERRORS:
+    return result.returncode, (folder / log_name).read_text(errors="replace")
+
+
+def check_log(folder, returncode, text, markers=LOG_ERRORS):
+    if returncode != 0:
+        raise SpiceError(f"{folder.name}: ngspice exited with {returncode}")
+    for marker in markers:
         if marker in text:
             raise SpiceError(f"{folder.name}: ngspice log has '{marker}'")
+
+
+def run(folder, deck_text, log_name="ngspice.log"):
+    """Runs one deck in its own folder and returns the log, failing on any error."""
+    returncode, text = simulate(folder, deck_text, log_name)
+    check_log(folder, returncode, text)
     return text
 
 

@@ -3,7 +3,8 @@ Vasil-count OTA open-loop gain with a DC servo
 .param vdd=3.3
 
 * device under test
-xota inp inn out ibias vdda 0 ota
+xota inp inn out ibias ota_supply 0 ota
+v_ota_supply vdda ota_supply 0
 
 * The servo closes the loop at DC only, so out sits at vcm plus the offset
 * plus v_swing, which moves out to the ends of its range with the inputs at vcm.
@@ -48,6 +49,10 @@ v_signal inp vcm dc 0 ac 1
 .csparam swing={vdd/4}
 
 .control
+op
+let ota_supply_ua = 1e6*i(v_ota_supply)
+print ota_supply_ua
+
 ac dec 20 1 3g
 meas ac dc_gain_db find vdb(out) at=1
 meas ac unity_gain_hz when vdb(out)=0
