@@ -346,8 +346,8 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit 8dec7c4, which
-ended SIGNOFF PASS for every configuration in 4358 s on 8 cores. The model rows
+CI is the `signoff run` of `.ci/run` on a clean clone of commit be8122f, which
+ended SIGNOFF PASS for every configuration in 4326 s on 8 cores. The model rows
 are from the model bench that it ran at slow_hot. The plots below come from
 `make plots` on the sources of commit 6374910 (the plots run), which has the same
 model, circuits and layouts, and it gave the same model figures.
@@ -373,8 +373,8 @@ decision. At 0% a first decision of 1 is counted once and every later decision i
 and the count saturates at 255 for an ideal 256. Both are 1 LSB from ideal.
 
 The model carries the same cause. Its block simulations put the output 0.07 to
-0.16 mV above vcm at the end of reset over the four corners (model_blocks under
-signoff sim on the sources of commit 6374910), above the nominal comparator's
+0.16 mV above vcm at the end of reset over the four corners (the block
+simulations of the CI's adc8 runs), above the nominal comparator's
 threshold, so its first decision is 1 as well. At typical it gave codes 1 and 255
 at 0% and 100%, the same as the transistors (CI). For the same reason code 0
 never occurs in the model's ramps, so code 1 holds the bottom over-range in the
@@ -528,35 +528,34 @@ switching activity.
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit be8122f
    :header-rows: 1
 
    * - Block
      - Current
      - Source
    * - OTA with its bias branches
-     - 84 uA
-     - ota block bench, schematic
+     - 83.6 uA
+     - ota_ac operating point, extracted
    * - bias input
      - 10 uA
      - ibias
    * - clock generator and level shifters
-     - about 6 uA
+     - 6.0 uA (0.05 uA of it from vddd)
      - clock_generator bench, schematic
    * - comparator
-     - about 5 uA
+     - 5.1 uA
      - comparator bench, schematic
    * - sampler and DAC charge, and the rest
-     - about 1 uA
+     - about 1.3 uA
      - the difference
    * - whole modulator, vdda
-     - 95.9 uA
-     - adc8 at 50%, schematic
+     - 96.0 uA
+     - adc8 at 50%, extraction
 
-The whole modulator takes 0.349 mW with the bias counted at vdda (schematic, adc8
-at 50% input in the CI run of commit ed9263c), and 0.350 mW with the OTA and the
-integrator extracted (CI runs of commits 91b52c0 and 8dec7c4). The logic takes 10.1 uW at 1.2 V
-(CI).
+The whole modulator takes 0.350 mW with the bias counted at vdda (adc8 at 50%,
+OTA and integrator extracted), and the logic takes 10.1 uW at 1.2 V from the flow,
+both in the same CI run.
 
 Limits of this release
 ----------------------

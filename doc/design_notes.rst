@@ -215,7 +215,8 @@ Code 0 never occurs in the model's ramps
 
 The model's image was not found from a relative run folder
    vvp ran in the run folder with the image's path relative to the project, and
-   exited with 255. run_model now resolves the folder first.
+   exited with 255. The logic benches had the same hazard. Both now go through one
+   Icarus runner in analysis/logic.py, which resolves the folder first.
 
 The phase-2 step could read a slewing output as settled
    A synthetic step with a slew rate far too low for the stretched phase 2 gave

@@ -86,7 +86,7 @@ distance from the kick to the settled value, and τ from the last crossings of 3
 mV and 3 mV of error. analysis/model.py writes the parameters beside the run as
 parameters.txt.
 
-.. list-table:: Block parameters at slow_hot, extracted OTA and integrator (signoff sim model --corner slow_hot)
+.. list-table:: Block parameters at slow_hot, extracted OTA and integrator, from the model bench of the CI run of commit be8122f
    :header-rows: 1
 
    * - Parameter

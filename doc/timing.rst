@@ -98,9 +98,9 @@ now takes about an hour on 8 cores. The 30-minute aim cannot be met while the
 10-bit row runs one whole conversion on the extracted core at about 3.3 CPU
 seconds a clock.
 
-The whole ``.ci/run`` on a clean clone of commit 8dec7c4 took 4358 s on 8 cores.
-signoff's spec check of the main configuration took 3708 s and its fault check
-636 s after it, and the two drawn cells' configurations finished beside it.
+The whole ``.ci/run`` on a clean clone of commit be8122f took 4326 s on 8 cores.
+signoff's spec check of the main configuration took 3666 s and its fault check
+643 s after it, and the two drawn cells' configurations finished beside it.
 
 .. list-table:: Wall time of each long run in that CI
    :header-rows: 1
@@ -108,13 +108,13 @@ signoff's spec check of the main configuration took 3708 s and its fault check
    * - Run
      - Wall time
    * - adc10 at 10, 50 and 90%
-     - 2999, 3193 and 2925 s (the 50% run retried once)
+     - 2910, 3181 and 3012 s (the 50% run retried once)
    * - adc8, 14 runs
-     - 754 to 1124 s, and 1815 s for slow_cold at 50% (retried twice)
+     - 667 to 1064 s, and 1808 s for slow_cold at 50% (retried twice)
    * - model at slow_hot
-     - 581 s
+     - 621 s
    * - flow
-     - 150 s
+     - 172 s
 
 The three adc10 runs set the length of the spec check. The fault check then reruns
 model_inl at slow_hot under the tail fault (about 10 minutes), so the model fault

@@ -50,7 +50,7 @@ project's own rows too, and names the run behind each figure.
 | logic_power (stretch) | reported | 10.1 uW | typical, 1.2 V | OpenROAD |
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-8dec7c4, which took 4358 s on 8 cores. All three configurations ended SIGNOFF
+be8122f, which took 4326 s on 8 cores. All three configurations ended SIGNOFF
 PASS, signoff/pending is empty, and each of the six planted faults was caught.
 
 ## Use
