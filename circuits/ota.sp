@@ -36,17 +36,23 @@ xp_input_n4 drain_n inn tail tail sg13_hv_pmos w=16u l=1u ng=2
 xn_cascode_p drain_p bias_cascode_n source_p vss sg13_hv_nmos w=16u l=0.5u ng=2  $ short L keeps the cascode pole high
 xn_mirror_p source_p drain_p vss vss sg13_hv_nmos w=7u l=2u ng=1  $ 14 um2 for matching, strong inversion
 xn_sink_mirror sink_source drain_p vss vss sg13_hv_nmos w=7u l=2u ng=1
+xn_mirror_p_dummy1 source_p vss vss vss sg13_hv_nmos w=3.5u l=2u ng=1  $ end finger of the mirror diffusion, off, so both halves see the same stress
+xn_mirror_p_dummy2 source_p vss vss vss sg13_hv_nmos w=3.5u l=2u ng=1
 xn_sink_cascode out bias_cascode_n sink_source vss sg13_hv_nmos w=16u l=0.5u ng=2
 
 * NMOS mirror from drain_n to the PMOS mirror
 xn_cascode_n drain_n bias_cascode_n source_n vss sg13_hv_nmos w=16u l=0.5u ng=2
 xn_mirror_n source_n drain_n vss vss sg13_hv_nmos w=7u l=2u ng=1
 xn_turn_mirror turn_source drain_n vss vss sg13_hv_nmos w=7u l=2u ng=1
+xn_mirror_n_dummy1 source_n vss vss vss sg13_hv_nmos w=3.5u l=2u ng=1  $ end finger of the mirror diffusion, off
+xn_mirror_n_dummy2 source_n vss vss vss sg13_hv_nmos w=3.5u l=2u ng=1
 xn_turn_cascode turn bias_cascode_n turn_source vss sg13_hv_nmos w=16u l=0.5u ng=2
 
 * PMOS mirror to the output source
 xp_turn_cascode turn bias_cascode_p turn_p_source vdda sg13_hv_pmos w=20u l=0.5u ng=2
 xp_turn_mirror turn_p_source turn vdda vdda sg13_hv_pmos w=9u l=1u ng=1  $ 9 um2 for matching
 xp_source_mirror source_source turn vdda vdda sg13_hv_pmos w=9u l=1u ng=1
+xp_turn_mirror_dummy1 turn_p_source vdda vdda vdda sg13_hv_pmos w=4.5u l=1u ng=1  $ end finger of the mirror diffusion, off
+xp_turn_mirror_dummy2 turn_p_source vdda vdda vdda sg13_hv_pmos w=4.5u l=1u ng=1
 xp_source_cascode out bias_cascode_p source_source vdda sg13_hv_pmos w=20u l=0.5u ng=2
 .ends ota

@@ -107,6 +107,15 @@ proc reach {channel segment x} {
     lappend reach($channel,$segment) $x
 }
 
+# A plain label on a track names its net for layout/centroid.py.
+proc net_label {channel segment} {
+    global reach
+    set x [snap [tcl::mathfunc::min {*}$reach($channel,$segment)]]
+    set y [snap [track_y $channel $segment]]
+    box values $x $y $x $y
+    label $segment center m2
+}
+
 # Source and drain strips drop to their track below the row.
 proc strip {name index channel segment} {
     global placed
@@ -124,18 +133,18 @@ proc strip_to_tie {name index tie_y} {
     rect m1 [expr {$x - 0.13}] [expr {$tie_y + 0.15}] [expr {$x + 0.13}] [expr {$placed($name,bottom) + 0.07}]
 }
 
-proc gate_bar {name} {
+proc gate_bar {name {first 0} {last end}} {
     global placed
     set half [expr {$placed($name,l) / 2.0 - 0.02}]
     set y $placed($name,gate_y)
-    rect m1 [expr {[lindex $placed($name,gates) 0] - $half}] [expr {$y - 0.1}] \
-        [expr {[lindex $placed($name,gates) end] + $half}] [expr {$y + 0.1}]
+    rect m1 [expr {[lindex $placed($name,gates) $first] - $half}] [expr {$y - 0.1}] \
+        [expr {[lindex $placed($name,gates) $last] + $half}] [expr {$y + 0.1}]
 }
 
-proc gate {name channel segment} {
+proc gate {name channel segment {first 0} {last end}} {
     global placed
-    gate_bar $name
-    set x [lindex $placed($name,gates) 0]
+    gate_bar $name $first $last
+    set x [lindex $placed($name,gates) $first]
     set y [track_y $channel $segment]
     rect m1 [expr {$x - 0.13}] $placed($name,gate_y) [expr {$x + 0.13}] $y
     via 1 $x $y
@@ -154,6 +163,23 @@ proc dummy_gate {name} {
     set first [lindex $placed($name,strips) 0]
     set last [lindex $placed($name,strips) end]
     rect m1 [expr {$first - 0.13}] [expr {$y - 0.1}] [expr {$last + 0.13}] [expr {$y + 0.1}]
+}
+
+# The end fingers of a mirror diffusion are dummies. Each has its gate strapped
+# to its outer strip, which the caller wires to the rail.
+proc end_dummies {name} {
+    global placed
+    set half [expr {$placed($name,l) / 2.0 - 0.02}]
+    set y $placed($name,gate_y)
+    foreach gate_index {0 end} strip_index {0 end} side {-1 1} {
+        set gate_x [lindex $placed($name,gates) $gate_index]
+        set strip_x [lindex $placed($name,strips) $strip_index]
+        rect m1 [expr {$strip_x - 0.13}] [expr {$placed($name,top) - 0.07}] \
+            [expr {$strip_x + 0.13}] [expr {$y + 0.1}]
+        set outer [expr {$strip_x + $side * 0.13}]
+        set inner [expr {$gate_x - $side * $half}]
+        rect m1 [expr {min($outer, $inner)}] [expr {$y - 0.1}] [expr {max($outer, $inner)}] [expr {$y + 0.1}]
+    }
 }
 
 proc draw_tracks {} {
@@ -298,26 +324,41 @@ if {[catch {
     set p1_top 72.6
     channel p1_gate {73.5 74.3}
     set vdda_tie_y 77.5
-    set out_bus_y 36.0
+    set out_bus_y 27.9
+
+    # Input pair columns. The middle gap is wider, so that the turn and out
+    # columns pass between the units and no unit has wiring over its gate.
+    set unit_left 12.18
+    set unit_pitch 3.66
+    set unit_width 3.06
+    set middle_extra 1.2
+    set pair_middle [expr {$unit_left + $unit_pitch + $unit_width + (0.6 + $middle_extra) / 2.0}]
+    set turn_x [expr {$pair_middle - 0.4}]
+    set out_x [expr {$pair_middle + 0.4}]
+    set right_shift $middle_extra
 
     # Track assignment
     track n2_sd 0 {ibias bias_p bias_cascode_p}
     track n2_sd 1 {bias_cascode_n stack_n}
     track n2_gate 0 {ibias}
     track n2_gate 1 {bias_cascode_n}
-    track n1_sd 0 {drain_p sink_source turn source_n}
+    track n1_sd 0 {drain_p sink_source source_n}
     track n1_sd 1 {source_p out turn_source}
-    track n1_sd 2 {drain_n}
+    track n1_sd 2 {turn drain_n}
     track n1_gate 0 {bias_cascode_n}
     track n1_gate 1 {drain_p drain_n}
+    # The bias_p track runs between the two inputs, and the drain tracks
+    # trade places from row to row, so that each side sees the same coupling.
     foreach row {p2 p3} {
         track ${row}_sd 0 {tail}
-        track ${row}_sd 1 {vdda.left drain_p}
-        track ${row}_sd 2 {drain_n vdda.right}
-        track ${row}_gate 0 {bias_p}
-        track ${row}_gate 1 {inp}
+        track ${row}_gate 0 {inp}
+        track ${row}_gate 1 {bias_p}
         track ${row}_gate 2 {inn}
     }
+    track p2_sd 1 {vdda.left drain_p}
+    track p2_sd 2 {drain_n vdda.right}
+    track p3_sd 1 {vdda.left drain_n}
+    track p3_sd 2 {drain_p vdda.right}
     track p1_sd 0 {vdda}
     track p1_sd 1 {bias_p bias_cascode_p turn out}
     track p1_sd 2 {bias_cascode_n stack_p turn_p_source}
@@ -349,27 +390,24 @@ if {[catch {
     gate xn_cascode_n_triode n2_gate bias_cascode_n
 
     # N1, NMOS mirrors
-    # Each mirror pair is one diffusion of four fingers, each half as wide as
-    # one schematic device, in the order A B B A. The strips then read drain A,
-    # vss, drain B, vss, drain A.
+    # Each mirror pair is one diffusion of six fingers, each half as wide as
+    # one schematic device: a dummy, A B B A, a dummy. The strips then read
+    # vss, drain A, vss, drain B, vss, drain A, vss. The sink cascode stands
+    # right of the turn and out columns.
     set x 1.62
     set x [device xn_cascode_p sg13_hv_nmos 8 0.5 2 $x $n1_top]
-    set x [device xn_dummy1 sg13_hv_nmos 3.5 2 1 [expr {$x + $gap}] $n1_top]
-    set x [device xn_mirror_p_sink sg13_hv_nmos 3.5 2 4 [expr {$x + $gap}] $n1_top]
-    set x [device xn_dummy2 sg13_hv_nmos 3.5 2 1 [expr {$x + $gap}] $n1_top]
-    set x [device xn_sink_cascode sg13_hv_nmos 8 0.5 2 [expr {$x + $gap}] $n1_top]
+    set x [device xn_mirror_p_sink sg13_hv_nmos 3.5 2 6 [expr {$x + $gap}] $n1_top]
+    set x [device xn_sink_cascode sg13_hv_nmos 8 0.5 2 [expr {$out_x + $gap}] $n1_top]
     set x [device xn_turn_cascode sg13_hv_nmos 8 0.5 2 [expr {$x + 1.0}] $n1_top]
-    set x [device xn_dummy3 sg13_hv_nmos 3.5 2 1 [expr {$x + $gap}] $n1_top]
-    set x [device xn_mirror_n_turn sg13_hv_nmos 3.5 2 4 [expr {$x + $gap}] $n1_top]
-    set x [device xn_dummy4 sg13_hv_nmos 3.5 2 1 [expr {$x + $gap}] $n1_top]
+    set x [device xn_mirror_n_turn sg13_hv_nmos 3.5 2 6 [expr {$x + $gap}] $n1_top]
     set x [device xn_cascode_n sg13_hv_nmos 8 0.5 2 [expr {$x + $gap}] $n1_top]
 
     foreach {name nets} {
         xn_cascode_p {drain_p source_p drain_p}
-        xn_mirror_p_sink {source_p vss sink_source vss source_p}
+        xn_mirror_p_sink {vss source_p vss sink_source vss source_p vss}
         xn_sink_cascode {out sink_source out}
         xn_turn_cascode {turn turn_source turn}
-        xn_mirror_n_turn {source_n vss turn_source vss source_n}
+        xn_mirror_n_turn {vss source_n vss turn_source vss source_n vss}
         xn_cascode_n {drain_n source_n drain_n}
     } {
         set index 0
@@ -382,16 +420,13 @@ if {[catch {
             incr index
         }
     }
-    foreach name {xn_dummy1 xn_dummy2 xn_dummy3 xn_dummy4} {
-        dummy_gate $name
-        strip_to_tie $name 0 $n2_tie_y
-        strip_to_tie $name 1 $n2_tie_y
-    }
+    end_dummies xn_mirror_p_sink
+    end_dummies xn_mirror_n_turn
     foreach name {xn_cascode_p xn_sink_cascode xn_turn_cascode xn_cascode_n} {
         gate $name n1_gate bias_cascode_n
     }
-    gate xn_mirror_p_sink n1_gate drain_p
-    gate xn_mirror_n_turn n1_gate drain_n
+    gate xn_mirror_p_sink n1_gate drain_p 1 end-1
+    gate xn_mirror_n_turn n1_gate drain_n 1 end-1
 
     # P3 and P2, input pair between the tail units
     # The table is the common centroid: row 0 reads A B B A and row 1 B A A B.
@@ -407,12 +442,10 @@ if {[catch {
     }
     set rows {p2 p3}
     set row_top [list $p2_top $p3_top]
-    set unit_left 12.18
-    set unit_pitch 3.66
 
     foreach {name row column drain input} $input_units {
         set channel [lindex $rows $row]
-        set left [expr {$unit_left + $column * $unit_pitch}]
+        set left [expr {$unit_left + $column * $unit_pitch + ($column > 1 ? $middle_extra : 0)}]
         device $name sg13_hv_pmos 8 1 2 $left [lindex $row_top $row]
         strip $name 0 ${channel}_sd $drain
         strip $name 1 ${channel}_sd tail
@@ -420,12 +453,12 @@ if {[catch {
         gate $name ${channel}_gate $input
     }
 
-    foreach {name row left} {
-        xp_dummy_tail1 0 9.9
-        xp_dummy_tail2 0 26.82
-        xp_dummy_tail3 1 9.9
-        xp_dummy_tail4 1 26.82
-    } {
+    foreach {name row left} [list \
+        xp_dummy_tail1 0 9.9 \
+        xp_dummy_tail2 0 [expr {26.82 + $right_shift}] \
+        xp_dummy_tail3 1 9.9 \
+        xp_dummy_tail4 1 [expr {26.82 + $right_shift}] \
+    ] {
         set channel [lindex $rows $row]
         device $name sg13_hv_pmos 8 1 1 $left [lindex $row_top $row]
         dummy_gate $name
@@ -433,12 +466,12 @@ if {[catch {
         strip $name 1 ${channel}_sd tail
     }
 
-    foreach {name row left side} {
-        xp_tail1 0 1.62 left
-        xp_tail2 1 1.62 left
-        xp_tail3 0 31.72 right
-        xp_tail4 1 31.72 right
-    } {
+    foreach {name row left side} [list \
+        xp_tail1 0 1.62 left \
+        xp_tail2 1 1.62 left \
+        xp_tail3 0 [expr {31.72 + $right_shift}] right \
+        xp_tail4 1 [expr {31.72 + $right_shift}] right \
+    ] {
         set channel [lindex $rows $row]
         device $name sg13_hv_pmos 6 2 2 $left [lindex $row_top $row]
         strip $name 0 ${channel}_sd tail
@@ -448,18 +481,17 @@ if {[catch {
     }
 
     # P1, PMOS bias and mirror
-    # The PMOS mirror strips read turn_p_source, vdda, source_source, vdda,
-    # turn_p_source (turn_mirror outside, source_mirror inside).
+    # The PMOS mirror strips read vdda, turn_p_source, vdda, source_source,
+    # vdda, turn_p_source, vdda (a dummy, turn_mirror, source_mirror twice,
+    # turn_mirror, a dummy). The mirror stands right of the turn and out columns.
     set x 1.62
     set x [device xp_tail_diode sg13_hv_pmos 6 2 2 $x $p1_top]
     set x [device xp_cascode_n_bias sg13_hv_pmos 6 2 1 [expr {$x + $gap}] $p1_top]
     set x [device xp_cascode_p_copy sg13_hv_pmos 5 0.5 1 [expr {$x + $gap}] $p1_top]
     set x [device xp_cascode_p_triode sg13_hv_pmos 1.6 2 1 [expr {$x + $gap}] $p1_top]
     set x [device xp_turn_cascode sg13_hv_pmos 10 0.5 2 [expr {$x + $gap}] $p1_top]
-    set x [device xp_dummy1 sg13_hv_pmos 4.5 1 1 [expr {$x + $gap}] $p1_top]
-    set x [device xp_mirror_turn_source sg13_hv_pmos 4.5 1 4 [expr {$x + $gap}] $p1_top]
-    set x [device xp_dummy2 sg13_hv_pmos 4.5 1 1 [expr {$x + $gap}] $p1_top]
-    device xp_source_cascode sg13_hv_pmos 10 0.5 2 [expr {$x + $gap}] $p1_top
+    set x [device xp_mirror_turn_source sg13_hv_pmos 4.5 1 6 [expr {$out_x + $gap}] $p1_top]
+    set p1_right [device xp_source_cascode sg13_hv_pmos 10 0.5 2 [expr {$x + $gap}] $p1_top]
 
     foreach {name nets} {
         xp_tail_diode {bias_p vdda bias_p}
@@ -467,9 +499,7 @@ if {[catch {
         xp_cascode_p_copy {bias_cascode_p stack_p}
         xp_cascode_p_triode {stack_p vdda}
         xp_turn_cascode {turn turn_p_source turn}
-        xp_dummy1 {vdda vdda}
-        xp_mirror_turn_source {turn_p_source vdda source_source vdda turn_p_source}
-        xp_dummy2 {vdda vdda}
+        xp_mirror_turn_source {vdda turn_p_source vdda source_source vdda turn_p_source vdda}
         xp_source_cascode {out source_source out}
     } {
         set index 0
@@ -483,9 +513,8 @@ if {[catch {
     foreach name {xp_cascode_p_copy xp_cascode_p_triode xp_turn_cascode xp_source_cascode} {
         gate $name p1_gate bias_cascode_p
     }
-    gate xp_mirror_turn_source p1_gate turn
-    dummy_gate xp_dummy1
-    dummy_gate xp_dummy2
+    gate xp_mirror_turn_source p1_gate turn 1 end-1
+    end_dummies xp_mirror_turn_source
 
     # Metal3 columns
     column 0.7 [list {metal2 1.6} [list metal2 $n2_tie_y] [list metal2 $n1_tie_y]]
@@ -501,15 +530,14 @@ if {[catch {
         [list metal2 $tail_tie_high]]
     column 11.8 {{track n2_sd bias_cascode_p} {track p1_sd bias_cascode_p}
         {track p1_gate bias_cascode_p}}
-    column 23.6 [list {track n1_sd out} [list metal4 $out_bus_y]]
-    column 25.0 {{track n1_sd turn} {track p1_sd turn} {track p1_gate turn}}
-    column 29.5 {{track n1_sd drain_n} {track n1_gate drain_n} {track p3_sd drain_n}
-        {track p2_sd drain_n}}
-    column 32.4 [list {track p1_sd out} [list metal4 $out_bus_y]]
-    column 38.3 {{track p3_sd vdda.right} {track p2_sd vdda.right} {track p1_sd vdda}
-        {metal2 77.9}}
-    column 30.3 {{track p3_gate inp} {track p2_gate inp}}
-    column 31.1 {{track p3_gate inn} {track p2_gate inn}}
+    column $turn_x {{track n1_sd turn} {track p1_sd turn} {track p1_gate turn}}
+    column $out_x [list {track n1_sd out} [list metal4 $out_bus_y] {track p1_sd out}]
+    column [expr {29.5 + $right_shift}] {{track n1_sd drain_n} {track n1_gate drain_n}
+        {track p3_sd drain_n} {track p2_sd drain_n}}
+    column [expr {38.3 + $right_shift}] {{track p3_sd vdda.right} {track p2_sd vdda.right}
+        {track p1_sd vdda} {metal2 77.9}}
+    column [expr {30.3 + $right_shift}] {{track p3_gate inp} {track p2_gate inp}}
+    column [expr {31.1 + $right_shift}] {{track p3_gate inn} {track p2_gate inn}}
 
     # Pads on the right edge
     reach n2_gate ibias $pad_x
@@ -518,29 +546,39 @@ if {[catch {
     via 2 $pad_x [track_y p2_gate inp]
     reach p3_gate inn $pad_x
     via 2 $pad_x [track_y p3_gate inn]
-    rect m4 23.4 [expr {$out_bus_y - 0.2}] $width [expr {$out_bus_y + 0.2}]
+    rect m4 [expr {$out_x - 0.2}] [expr {$out_bus_y - 0.2}] $width [expr {$out_bus_y + 0.2}]
     via 3 $pad_x $out_bus_y
 
     draw_tracks
+
+    # Internal nets of the mirrors, named for layout/centroid.py
+    foreach {channel segment} {
+        n1_gate drain_p n1_sd source_p n1_sd sink_source
+        n1_gate drain_n n1_sd source_n n1_sd turn_source
+        p1_gate turn p1_sd turn_p_source p1_sd source_source
+    } {
+        net_label $channel $segment
+    }
 
     # Ties
     tie_under_rail substrate 0.4 [expr {$width - 0.4}] $rail_tie_y
     tie substrate horizontal 0.4 47.0 $n2_tie_y {0.7}
     tie substrate horizontal 0.4 47.0 $n1_tie_y {0.7}
-    tie well horizontal 9.9 28.5 $tail_tie_low {10.75}
-    tie well horizontal 9.9 28.5 $tail_tie_high {10.75}
+    tie well horizontal 9.9 [expr {28.5 + $right_shift}] $tail_tie_low {10.75}
+    tie well horizontal 9.9 [expr {28.5 + $right_shift}] $tail_tie_high {10.75}
     tie_under_rail well 1.7 31.3 $vdda_tie_y
 
     # The side wells of the tail units are too far from the top tie for
     # latch-up, so each gets its own vertical tie onto its vdda tracks.
     tie well vertical 30.3 54.0 0.9 [list [track_y p3_sd vdda.left] [track_y p2_sd vdda.left]]
-    tie well vertical 31.1 54.0 37.6 [list [track_y p3_sd vdda.right] [track_y p2_sd vdda.right]]
+    tie well vertical 31.1 54.0 [expr {37.6 + $right_shift}] \
+        [list [track_y p3_sd vdda.right] [track_y p2_sd vdda.right]]
 
     # Wells
-    rect nwell 1.0 61.9 32.0 78.4
+    rect nwell 1.0 61.9 [expr {$p1_right + 0.7}] 78.4
     rect nwell 0.05 29.6 7.3 62.5
-    rect nwell 31.1 30.4 38.45 62.5
-    rect nwell 9.2 27.85 29.2 58.1
+    rect nwell [expr {31.1 + $right_shift}] 30.4 [expr {38.45 + $right_shift}] 62.5
+    rect nwell 9.2 27.85 [expr {29.2 + $right_shift}] 58.1
 
     # Rails
     rect m2 0 0 $width $rail
