@@ -475,23 +475,29 @@ Matching in the OTA follows the offset budget:
 
 - The input pair is 8 units (4 a side) in two rows, A B B A over B A A B, with a
   dummy unit at each row end, in one n-well on tail. The four tail units stand
-  beside it, two on each side.
+  beside it, two on each side. No unit has metal above Metal1 over its gates.
 - Each mirror pair that sets the offset (mirror_p with sink_mirror, mirror_n with
-  turn_mirror, turn_mirror with source_mirror) is one diffusion of four half-width
-  fingers in the order A B B A, with end dummies and the cascodes beside it.
+  turn_mirror, turn_mirror with source_mirror) is one diffusion of six half-width
+  fingers, a dummy, A B B A and a dummy, with the cascodes beside it.
+- layout/centroid.py measures the inp and inn centroids, the mirrors' A and B
+  centroids and the metal over the pair's gates on the built OTA. All three read 0
+  (``signoff sim signoff/vasil_count.toml ota_centroid``, commit fa31bf3).
 - Ci (8 units) takes the two rows of the array nearest the OTA, and the output load
   (6 units) and 2 spare units tied to vss the other two. A grounded TopMetal1 shield
-  runs between the halves, because without it the top plates of sum and out coupled
-  by 2.4 fF and cut the low-frequency loop gain to 56 dB.
+  runs between the halves. Without it the top plates of sum and out coupled by
+  2.4 fF, a feedback path that the loop bench's break between out and feedback
+  leaves closed, so the bench read 56 dB of loop gain where the modulator's loop
+  has about 76 dB.
 - Substrate ties run along every NMOS row, around the switches and around the array,
   and every n-well has its own tie. layout/rules.py measures the worst distance from
   N+ outside a well to a tie (LU.b) at 6.75 um, and finds no wide-line spacing
   shortfall on Metal1 to TopMetal2 (CI run of commit 91b52c0).
 
 The plan's parasitic budget was 60 fF of wiring on sum and 100 fF on out. The
-extraction gives 50.0 fF on sum (26.5 fF of it in the integrator's own wiring, 12.5
+extraction gives 50.4 fF on sum (26.2 fF of it in the integrator's own wiring, 12.4
 fF of which is coupling to feedback in parallel with Ci, the rest in the OTA) and
-31.9 fF on out (from ``signoff extract signoff/integrator.toml integrator``).
+37.0 fF on out (from ``signoff extract signoff/integrator.toml integrator`` on
+commit fa31bf3).
 
 Logic
 -----

@@ -180,13 +180,55 @@ Integrator Metal4 beside the OTA's out feed (M4.b)
    Our Metal4 came within 0.2 um of the OTA's own Metal4 at the out pad. The
    integrator's Metal4 now starts 0.75 um from the OTA's edge.
 
-Low loop gain from plate coupling
+Low loop gain read through the plate coupling
    The sum and out top plates faced each other across the MIM array and coupled by
-   2.4 fF, which held the measured low-frequency loop gain in phases 1 and 2 at
-   56 dB against 76 dB on the schematic. A grounded TopMetal1 shield between Ci and
-   the load units brings the coupling down to 0.03 fF. About 0.23 fF of out-to-sum
-   coupling is left inside the OTA, so those phases read about 70 dB at low
-   frequency. The phase margin does not move.
+   2.4 fF, and integrator_loop read 56 dB of low-frequency loop gain in phases 1
+   and 2 against 76 dB on the schematic. The loss was in the bench, not in the
+   circuit. The bench breaks the loop between out and feedback, and a capacitance
+   from out straight to sum is a second feedback path that the break leaves
+   closed. With an OTA gain A of 76 dB and about 2.1 pF on sum, that path alone
+   has a loop gain of A times 2.4 fF over 2.1 pF, about 7.5, so the broken path
+   reads about 18 dB low. In the modulator out and feedback are one net, and the
+   coupling only adds 0.1% to Ci, which sets the step and not the gain. A grounded
+   TopMetal1 shield between Ci and the load units brings the plate coupling down to
+   0.03 fF, so that the bench measures the loop it breaks. The rest of the
+   out-to-sum coupling is inside the OTA. It was 0.78 fF on commit a24c156, and
+   the bench read 64.1 dB in phase 1 and 63.5 dB in phase 2 at typical. With the
+   out column moved off the input pair it is 0.23 fF (commit fa31bf3), and the
+   bench reads 70.7 and 69.5 dB. Both from ``signoff extract
+   signoff/integrator.toml`` and ``signoff sim signoff/vasil_count.toml
+   integrator_loop --corner typical``, extracted. The phase margin does not move.
+
+Mirror fingers at the diffusion ends
+   Each mirror pair was one diffusion of four fingers, A B B A, with its end
+   dummies on separate diffusions 0.6 um away. The A fingers were then always the
+   ends of their diffusion and saw a different stress from the B fingers, which
+   the kit's models do not carry, so no simulation showed it. Each pair is now one
+   diffusion of six fingers with the dummies as its outer fingers. A dummy shares
+   its inner strip with an A drain, so it is no longer a shorted device, and
+   circuits/ota.sp lists the six dummies for LVS.
+
+Wiring over two input-pair units
+   The turn column, the out column and the out bus crossed xp_input_n4 (3.70 um2
+   of Metal3 and 0.80 um2 of Metal4 over its gates) and xp_input_p2 (2.48 um2 of
+   Metal3), so two units of the pair saw metal that the others did not. The middle
+   gap of each pair row is now 1.2 um wider, the turn and out columns pass through
+   it, and the out bus runs below the pair. The mirrors and cascodes in the rows
+   above and below moved to leave the same gap.
+
+Lopsided coupling on the pair's tracks
+   The bias_p gate track ran beside inp and not inn, which gave 4.21 fF from vcm
+   to bias_p against 0.79 fF from sum, and drain_p ran beside the tail track in
+   both rows, with 9.5 fF to tail against 5.7 fF for drain_n. The gate tracks now
+   read inp, bias_p, inn, and the drain tracks trade places in row p3. The figures
+   after the change are listed in "OTA and integrator", section Layout.
+
+A swapped pair column passed every check
+   Trading the columns of two input-pair units in layout/ota.tcl passed DRC, LVS
+   and the offset row, because the offset row samples mismatch and has no gradient.
+   layout/centroid.py now measures the inp and inn centroids, the mirrors' A and
+   B centroids and the metal over the pair's gates on the built GDS, and
+   tests/faults/ota_pair_column_swap.patch plants that slip.
 
 A missing ota.gds did not stop Magic
    layout/integrator.tcl now checks for the file itself and exits 1.

@@ -236,6 +236,155 @@ Where the design departs from the plan
 - The offset target of 8 mV is met with a 64 um2 pair and 14 um2 NMOS mirror
   units, larger than planned, because the NMOS mirrors carry most of the offset.
 
+Layout
+------
+
+layout/ota.tcl draws the OTA in four rows: the bias references at the bottom, the
+NMOS mirrors with their cascodes, the input pair in two rows between the tail
+units, and the PMOS bias and mirror at the top. The pair is eight units, A B B A
+over B A A B, with a dummy unit at each row end. The gap in the middle of each
+pair row is 1.2 um wider than the others, and the turn and out columns (Metal3)
+run through it, so no unit has metal above Metal1 over its gates. The out bus
+(Metal4) runs below the pair to the out pad.
+
+Each mirror pair that sets the offset (mirror_p with sink_mirror, mirror_n with
+turn_mirror, turn_mirror with source_mirror) is one diffusion of six fingers,
+each half a schematic device: a dummy, A B B A, and a dummy. A dummy has its gate
+and outer strip on its rail and shares its inner strip with an A drain, so it is
+an off device on source_p, source_n or turn_p_source, and circuits/ota.sp lists
+it for LVS. The pair's gate tracks read inp, bias_p, inn from the row outwards,
+and the drain tracks trade places between the two rows, so that each input and
+each drain sees the same neighbours.
+
+layout/centroid.py reads build/layout/ota.gds, extracts every gate with the nets
+on its poly and on both sides from the diffusion up to TopMetal2, names the nets
+from the top cell's labels, and prints the figures of three rows of the
+project's own (bench ota_centroid). The mirrors' inner nets are labelled on their
+Metal2 tracks for it.
+
+.. list-table:: Centroid rows, before and after the matching repairs
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Commit a24c156
+     - Commit fa31bf3
+   * - ota_pair_centroid_um
+     - at most 0.1 um
+     - 0
+     - 0
+   * - ota_mirror_centroid_um
+     - at most 0.1 um
+     - 0 (from the script's finger list, the nets had no labels)
+     - 0
+   * - ota_pair_gate_metal_um2
+     - 0
+     - 4.50 um2 (xp_input_n4), 2.48 um2 (xp_input_p2)
+     - 0
+
+The extracted couplings around the pair are listed below. Each is the sum of the
+capacitors between the two nets in build/extracted/ota.spice, written by
+``signoff extract signoff/integrator.toml`` on each commit. In the OTA inp is
+vcm and inn is sum.
+
+.. list-table:: Extracted couplings in the OTA (fF)
+   :header-rows: 1
+
+   * - Nets
+     - Commit a24c156
+     - Commit fa31bf3
+   * - inp to bias_p
+     - 4.21
+     - 4.16
+   * - inn to bias_p
+     - 0.79
+     - 4.38
+   * - drain_p to tail
+     - 9.50
+     - 8.35
+   * - drain_n to tail
+     - 5.72
+     - 8.04
+   * - drain_p to inp
+     - 1.98
+     - 2.15
+   * - drain_n to inn
+     - 2.23
+     - 2.17
+   * - drain_n to inp
+     - 0.61
+     - 0.64
+   * - drain_p to inn
+     - 0.02
+     - 0.08
+   * - out to inn
+     - 0.78
+     - 0.23
+   * - out to inp
+     - 0.13
+     - 0.23
+
+The cross terms drain_n to inp and drain_p to inn stay unequal, because the
+drain_n column crosses the inp and inn gate tracks of row p3, which run to the
+pads on the right, and the drain_p column on the left crosses neither. They sit between a drain and the opposite
+gate, so they carry no DC and do not move the offset.
+
+.. list-table:: Wiring capacitance from the same extractions (fF)
+   :header-rows: 1
+
+   * - Net or cell
+     - Budget
+     - Commit a24c156
+     - Commit fa31bf3
+   * - sum
+     - 60
+     - 50.0
+     - 50.4
+   * - out
+     - 100
+     - 31.9
+     - 37.0
+   * - ota, all nets
+     -
+     - 219
+     - 223
+   * - integrator with the OTA, all nets
+     -
+     - 323
+     - 326
+
+Both cells keep their size (OTA 52.0 x 79.5 um, integrator 138.0 x 79.5 um). out
+grew by 5 fF because its column now runs the height of the pair to the source
+cascode in the top row.
+
+The rows on the extraction moved little. Each figure below is the worst over the
+four corners from ``signoff sim signoff/vasil_count.toml BENCH --corner ...`` on
+each commit, and the offset is from a run with ``--samples 200`` at typical. The
+offset draws differ between the two runs because the extraction now holds six
+more devices, and a 200-sample sigma is itself uncertain by about 5%.
+
+.. list-table:: Rows on the extracted OTA and integrator
+   :header-rows: 1
+
+   * - Row
+     - Commit a24c156
+     - Commit fa31bf3
+   * - ota_dc_gain, slow_hot
+     - 75.7 dB
+     - 75.7 dB
+   * - ota_phase_margin, fast_cold, reset
+     - 72.0 deg
+     - 71.9 deg
+   * - ota_offset, 200 samples, mean +/- 3s
+     - -6.46 to 6.07 mV (sigma 2.09 mV)
+     - -6.53 to 7.02 mV (sigma 2.26 mV)
+   * - lu_b_worst_um
+     - 6.75 um
+     - 6.75 um
+   * - wide_spacing_shortfalls
+     - 0
+     - 0
+
 Faults
 ------
 
@@ -245,3 +394,8 @@ ota_phase_margin row fails. tests/faults/ota_cascode_bias_width.patch types the
 NMOS cascode-bias triode device as 5 um for 0.5 um. Its mirrors drop into triode and
 the DC gain falls to about 46 dB at typical, so the ota_dc_gain row fails, and any
 model parameter taken from ota_ac moves with it.
+
+tests/faults/ota_pair_column_swap.patch trades the columns of xp_input_p1 and
+xp_input_n1, so the upper pair row reads B A B A. DRC and LVS still pass, and
+ota_centroid reads 1.83 um between the inp and inn centroids, so the
+ota_pair_centroid_um row fails.
