@@ -137,7 +137,9 @@ class Nets:
             if None in sides:
                 raise CentroidError(f"gate at {box.center().to_dtype(self.dbu)} has no diffusion on two sides")
             probe = db.Point(round(center[0]), round(center[1]))
-            diffusion = next(index for index, shape in enumerate(diffusions) if shape.inside(probe))
+            diffusion = next((index for index, shape in enumerate(diffusions) if shape.inside(probe)), None)
+            if diffusion is None:
+                raise CentroidError(f"gate at {box.center().to_dtype(self.dbu)} is not a plain rectangle")
             found.append(
                 {
                     "center": center,

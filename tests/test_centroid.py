@@ -174,8 +174,9 @@ def test_gate_metal_worst(tmp_path, covered):
         + [(METAL4, (cover - 1, -1, cover + 1, 4))]
     )
     nets, fingers, _ = fingers_of(tmp_path, shapes)
-    areas = sorted(centroid.pair_gate_metal_um2(nets, fingers).values())
-    assert areas == pytest.approx([0.8, 1.0], abs=1e-3)
+    areas = centroid.pair_gate_metal_um2(nets, fingers)
+    assert sorted(areas.values()) == pytest.approx([0.8, 1.0], abs=1e-3)
+    assert max(areas.values()) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_gate_metal_beside_the_gate(tmp_path):
