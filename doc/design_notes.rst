@@ -198,7 +198,7 @@ Low loop gain read through the plate coupling
    bench reads 70.7 and 69.5 dB. Both from ``signoff extract
    signoff/integrator.toml`` and ``signoff sim signoff/vasil_count.toml
    integrator_loop --corner typical``, extracted. The phase margin does not move.
-   A scratch copy of commit 163de57 with the shield taken out gives 1.32 fF from
+   A scratch copy of commit fa31bf3 with the shield taken out gives 1.32 fF from
    out to sum and reads 60.8 dB in phase 1 and 60.4 dB in phase 2 at typical, the
    same runs on its own extraction. The estimate above, with 1.32 fF, gives
    61.6 dB.
