@@ -203,13 +203,26 @@ def main(argv=None):
     print(f"timestep_retries = {retries}")
 
     if args.model:
+        if "adc_load_state_v" not in values:
+            raise BenchError("adc_load_state_v missing from the log")
         temperature = float(os.environ["SIGNOFF_TEMP"])
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         parameters = model.block_parameters(folder / "blocks", vdd, vdd_logic)
+        blocks = resource.getrusage(resource.RUSAGE_CHILDREN)
         model.write_parameters(folder / "parameters.txt", parameters)
-        model_code = model.dc_code(folder / "model", parameters, vdd, temperature, seed,
-                                   args.bits, vin_fraction)
+        model_code, model_state = model.dc_conversion(folder / "model", parameters, vdd,
+                                                      temperature, seed, args.bits, vin_fraction)
+        ratio = parameters["capacitor_ratio"]
+        residue = model.residue_lsb(code, values["adc_load_state_v"], vdd, ratio)
+        model_residue = model.residue_lsb(model_code, model_state, vdd, ratio)
+        print(f"block_cpu_s = {blocks.ru_utime + blocks.ru_stime - start.ru_utime - start.ru_stime:.1f}")
+        print(f"load_state_mv = {values['adc_load_state_v'] * 1e3:.4f}")
+        print(f"residue_lsb = {residue:.4f}")
         print(f"model_code = {model_code}")
+        print(f"model_load_state_mv = {model_state * 1e3:.4f}")
+        print(f"model_residue_lsb = {model_residue:.4f}")
         print(f"model_difference_lsb = {abs(model_code - code)}")
+        print(f"model_residue_difference_lsb = {abs(model_residue - residue):.4f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Code-density linearity and sine-wave SNDR of the converter's codes."""
+"""Linearity from code density or transition levels, and sine-wave SNDR of the converter's codes."""
 
 import dataclasses
 
@@ -18,7 +18,8 @@ class Linearity:
     dnl[k] is the width error of code k and inl[k] the error of the lower edge of
     code k against the endpoint line, positive when the edge sits high. The end
     codes hold the over-range, so dnl is NaN at both of them and inl at code 0.
-    The worst values are signed, taken at the largest magnitude.
+    The worst values are signed, taken at the largest magnitude. counts is the
+    histogram, or None when the result comes from transition levels.
     """
 
     counts: np.ndarray
@@ -82,9 +83,37 @@ def linearity(codes, bits, low_code=0):
     density = inner.mean()
     if density < MIN_CODE_DENSITY:
         raise ValueError(f"{density:.2f} samples per code is too few, at least {MIN_CODE_DENSITY} are needed")
+    return _from_widths(counts, inner / density, size, first)
 
-    # Code widths
-    widths = inner / density
+
+def transition_linearity(levels, bits, low_code=0):
+    """DNL and INL from transition levels, levels[k] being the lowest input that gives
+    code k or above, in any unit.
+
+    Levels are needed from code low_code + 1 to the top code, and they may not fall.
+    Entries below are ignored. The result matches linearity on the same converter,
+    with counts left as None."""
+    bits = _check_bits(bits)
+    size = 1 << bits
+    if low_code not in (0, 1):
+        raise ValueError(f"the bottom end code must be 0 or 1, not {low_code!r}")
+    values = np.asarray(levels, dtype=float)
+    if values.shape != (size,):
+        raise ValueError(f"levels must hold one entry for each of the {size} codes")
+    first = low_code + 1
+    used = values[first:]
+    if not np.all(np.isfinite(used)):
+        raise ValueError("a transition level is missing")
+    widths = np.diff(used)
+    if np.any(widths < 0):
+        raise ValueError("the transition levels fall")
+    if widths.sum() <= 0:
+        raise ValueError("the transition levels span no range")
+    return _from_widths(None, widths / widths.mean(), size, first)
+
+
+def _from_widths(counts, widths, size, first):
+    """Linearity from the widths of codes first .. top - 1 in LSB."""
     dnl = np.full(size, np.nan)
     dnl[first:-1] = widths - 1
 

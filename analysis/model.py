@@ -18,20 +18,24 @@ RAMP = 1e-6
 START = 1.5e-6
 RESET_EDGES = 4
 STRETCHED_PHASE2 = 2e-6
-CAPACITOR_RATIO = 0.25
-SAMPLING_CAPACITANCE = 0.5e-12
+NOMINAL_SAMPLING_CAPACITANCE = 0.5e-12
+CAPACITOR_AREA = 1.5e-15         # F/um2, the kit's nominal cap_cmim
+CAPACITOR_PERIMETER = 40e-18     # F/um
 SENSOR_RESISTANCE = 2e3
 SENSOR_NOISE_DENSITY = 30e-9
 STEPS = ({"name": "down", "vin_fraction": 0.1, "bit": 1},
          {"name": "up", "vin_fraction": 0.9, "bit": 0})
 WAVE_COLUMNS = ["out", "vcm", "sum", "phase2", "phase2_late", "reset"]
 MODEL_SOURCES = ["model/modulator.sv", "tb/model_tb.sv"]
-CODE_LINE = re.compile(r"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+)\s*$")
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+CODE_LINE = re.compile(rf"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+) state=({NUMBER})\s*$")
+TRANSITION_LINE = re.compile(rf"^(bottom|transition) code=(\d+) level=({NUMBER})\s*$")
+UNIT_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
 
 # records of the model bench
 RAMP_OVERRANGE = 0.01
 RAMP8_PER_CODE = 16
-RAMP10_PER_CODE = 8
+TRANSITION_RESOLUTION_LSB = 1 / 256
 SINE_CONVERSIONS = 1024
 SINE_FREQUENCY = 200.0
 SINE_LEVEL_DBFS = -3.0
@@ -41,8 +45,40 @@ class ModelError(RuntimeError):
     pass
 
 
+# Capacitors of the circuit files
+
+def spice_length(text):
+    """A length such as 12.86u, in um."""
+    scales = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text[-1].lower() in scales:
+        return float(text[:-1]) * scales[text[-1].lower()]
+    return float(text) * 1e6
+
+
+def capacitor_units(path, nodes):
+    """Capacitance of the cap_cmim units of a circuit file that join the two nodes."""
+    total = 0.0
+    count = 0
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = UNIT_LINE.match(line.strip())
+        if match and {match.group(1), match.group(2)} == set(nodes):
+            width, length = spice_length(match.group(3)), spice_length(match.group(4))
+            total += width * length * CAPACITOR_AREA + 2 * (width + length) * CAPACITOR_PERIMETER
+            count += 1
+    if count == 0:
+        raise ModelError(f"no cap_cmim between {nodes[0]} and {nodes[1]} in {path}")
+    return total
+
+
+def capacitors(root=ROOT):
+    """Cs and Cs/Ci from the sampler's and the integrator's units."""
+    sampling = capacitor_units(root / "circuits" / "sampler.sp", ("top", "bottom"))
+    integrating = capacitor_units(root / "circuits" / "integrator.sp", ("sum", "feedback"))
+    return sampling, sampling / integrating
+
+
 def sensor_sigma(density=SENSOR_NOISE_DENSITY, resistance=SENSOR_RESISTANCE,
-                 capacitance=SAMPLING_CAPACITANCE):
+                 capacitance=NOMINAL_SAMPLING_CAPACITANCE):
     """Noise held on Cs per sample: the density over the RC's noise bandwidth."""
     return density * math.sqrt(1 / (4 * resistance * capacitance))
 
@@ -177,7 +213,7 @@ def step_response(time, out, sum_node, dac_edge, end, bottom_step):
                 final=final, sum_offset=value_at(time, sum_node, end - 5e-9))
 
 
-def phase2_parameters(wave, vdd, period=PERIOD):
+def phase2_parameters(wave, vdd, capacitor_ratio, period=PERIOD):
     """Model parameters from the phase-2 bench's waveforms."""
     time = wave["time"]
     out = wave["out"] - wave["vcm"]
@@ -208,16 +244,19 @@ def phase2_parameters(wave, vdd, period=PERIOD):
         "reset_state_mv": reset_state * 1e3,
         "release_state_mv": down.start * 1e3,
         "ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
-        "step_gain": float(np.mean([(step.start - step.final) / (CAPACITOR_RATIO * bottom)
+        "step_gain": float(np.mean([(step.start - step.final) / (capacitor_ratio * bottom)
                                     for step, bottom in zip(steps, bottom_steps)])),
     }
 
 
 def block_parameters(folder, vdd, vdd_logic):
-    """OTA gain and unity-gain frequency, then the phase-2 steps, at signoff's corner."""
+    """OTA gain, the phase-2 steps and the comparator, at signoff's corner, and the
+    capacitors from the circuit files."""
+    sampling, ratio = capacitors()
     ota = folder / "ota_ac"
     text = spice.run(ota, spice.corner_deck("benches/ota_ac.sp", {"vdd": vdd}))
-    ac = spice.printed_values(text, ["dc_gain_db", "unity_gain_mhz"])
+    ac = spice.printed_values(text, ["dc_gain_db", "unity_gain_mhz", "dc_gain_high_db",
+                                     "dc_gain_low_db"])
 
     steps = folder / "integrator_phase2"
     steps.mkdir(parents=True, exist_ok=True)
@@ -225,9 +264,25 @@ def block_parameters(folder, vdd, vdd_logic):
     spice.run(steps, spice.corner_deck("benches/integrator_phase2.sp",
                                        {"vdd": vdd, "vdd_logic": vdd_logic}))
     wave = spice.read_wrdata(steps / "phase2.txt", WAVE_COLUMNS)
-    parameters = {"ota_gain_db": ac["dc_gain_db"], "ota_unity_gain_mhz": ac["unity_gain_mhz"]}
-    parameters.update(phase2_parameters(wave, vdd))
-    parameters["comparator_offset_mv"] = 0.0
+
+    text = spice.run(folder / "comparator", spice.corner_deck("benches/comparator.sp", {"vdd": vdd}))
+    comparator = spice.printed_values(text, ["delay_ns", "decision_errors"])
+    text = spice.run(folder / "comparator_offset",
+                     spice.corner_deck("benches/comparator_offset.sp", {"vdd": vdd}))
+    offset = spice.printed_values(text, ["offset_mv", "offset_bracketed"])
+    if offset["offset_bracketed"] != 1:
+        raise ModelError("the comparator's offset lies outside the search's +/-4 mV")
+
+    parameters = {
+        "ota_gain_db": min(ac["dc_gain_high_db"], ac["dc_gain_low_db"]),
+        "ota_gain_mid_db": ac["dc_gain_db"],
+        "ota_unity_gain_mhz": ac["unity_gain_mhz"],
+        "sampling_capacitance_pf": sampling * 1e12,
+        "capacitor_ratio": ratio,
+    }
+    parameters.update(phase2_parameters(wave, vdd, ratio))
+    parameters["comparator_offset_mv"] = offset["offset_mv"]
+    parameters["comparator_delay_ns"] = comparator["delay_ns"]
     return parameters
 
 
@@ -238,11 +293,19 @@ def write_parameters(path, parameters):
 # Model runs
 
 def model_defines(parameters, vdd, temperature, seed):
-    """iverilog -D values for tb/model_tb.sv from the block parameters."""
+    """iverilog -D values for tb/model_tb.sv from the block parameters.
+
+    The measured step gain holds the finite-gain error that the model adds by
+    itself, so that share is taken out."""
+    gain = 10 ** (parameters["ota_gain_db"] / 20)
+    ratio = parameters["capacitor_ratio"]
     return {
         "VDDA": vdd,
         "TEMPERATURE": temperature,
-        "OTA_GAIN": 10 ** (parameters["ota_gain_db"] / 20),
+        "SAMPLING_CAPACITANCE": parameters["sampling_capacitance_pf"] * 1e-12,
+        "CAPACITOR_RATIO": ratio,
+        "STEP_GAIN": parameters["step_gain"] * (1 + (1 + ratio) / gain),
+        "OTA_GAIN": gain,
         "OTA_OFFSET": parameters["ota_offset_mv"] * 1e-3,
         "KICK": parameters["kick"],
         "SLEW_UP": parameters["slew_up_v_per_us"] * 1e6,
@@ -252,53 +315,117 @@ def model_defines(parameters, vdd, temperature, seed):
         "RESET_STATE": parameters["reset_state_mv"] * 1e-3,
         "RELEASE_STATE": parameters["release_state_mv"] * 1e-3,
         "COMPARATOR_OFFSET": parameters["comparator_offset_mv"] * 1e-3,
-        "SENSOR_SIGMA": sensor_sigma(),
+        "DECISION_DELAY_NS": parameters["comparator_delay_ns"],
+        "SENSOR_SIGMA": sensor_sigma(capacitance=parameters["sampling_capacitance_pf"] * 1e-12),
         "THERMAL_NOISE": "1'b1",
         "SEED": seed,
     }
 
 
+def noiseless(defines):
+    return dict(defines, SENSOR_SIGMA=0.0, THERMAL_NOISE="1'b0")
+
+
 def read_codes(text):
+    """(code, mean input, time, integrator output at the load edge) of each conversion."""
     codes = []
     for line in text.splitlines():
         if line.startswith("code "):
             match = CODE_LINE.match(line)
             if not match:
                 raise ModelError(f"unparsed line: {line!r}")
-            codes.append((int(match.group(3)), float(match.group(5)), float(match.group(2)) * 1e-9))
+            codes.append((int(match.group(3)), float(match.group(5)),
+                          float(match.group(2)) * 1e-9, float(match.group(6))))
     return codes
+
+
+def icarus_arguments(values):
+    return [f"-D{key}={value:.12g}" if isinstance(value, float) else f"-D{key}={value}"
+            for key, value in values.items()]
 
 
 def run_model(folder, name, defines, bits, conversions, start, stop=None, amplitude=0.0,
               frequency=SINE_FREQUENCY):
-    """Compiles and runs the model testbench, and returns (code, mean input, time) per conversion."""
+    """Compiles and runs the model testbench, and returns (code, mean input, time,
+    load-edge state) per conversion."""
     values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=conversions,
                   INPUT_START=start, INPUT_STOP=start if stop is None else stop,
                   SINE_AMPLITUDE=amplitude, SINE_FREQUENCY=frequency)
-    arguments = [f"-D{key}={value:.9g}" if isinstance(value, float) else f"-D{key}={value}"
-                 for key, value in values.items()]
-    stdout = logic.icarus(name, MODEL_SOURCES, folder, arguments)
+    stdout = logic.icarus(name, MODEL_SOURCES, folder, icarus_arguments(values))
     codes = read_codes(stdout)
     if len(codes) != conversions:
         raise ModelError(f"{name}: {len(codes)} codes of {conversions}")
     with open(pathlib.Path(folder) / f"{name}.csv", "w") as table:
         table.write("code,fraction,time_s\n")
-        for code, fraction, time in codes:
+        for code, fraction, time, _ in codes:
             table.write(f"{code},{fraction:.9f},{time:.9g}\n")
     return codes
 
 
-def dc_code(folder, parameters, vdd, temperature, seed, bits, vin_fraction):
-    """The first code after reset at a DC input, as the transistor bench judges it."""
+def read_transitions(text, bits):
+    """The bottom code and the transition levels (input fractions) of a search."""
+    bottom = None
+    levels = np.full(1 << bits, np.nan)
+    for line in text.splitlines():
+        if line.startswith(("bottom ", "transition ")):
+            match = TRANSITION_LINE.match(line)
+            if not match:
+                raise ModelError(f"unparsed line: {line!r}")
+            code, level = int(match.group(2)), float(match.group(3))
+            if match.group(1) == "bottom":
+                bottom = code
+            elif not 0 < code < levels.size or not np.isnan(levels[code]):
+                raise ModelError(f"transition to code {code} out of place")
+            else:
+                levels[code] = level
+        elif line.startswith("search stopped"):
+            raise ModelError(line)
+    if bottom is None:
+        raise ModelError("the search printed no bottom code")
+    return bottom, levels
+
+
+def search_transitions(folder, name, defines, bits, start=-RAMP_OVERRANGE, stop=1 + RAMP_OVERRANGE,
+                       last_code=None, resolution=TRANSITION_RESOLUTION_LSB, extra=None):
+    """Transition levels by bisection of a DC input in the model, each to resolution LSB.
+
+    Every conversion starts from reset, so a noiseless model gives the same code for
+    the same input and the bisection is exact to its resolution."""
+    top = (1 << bits) - 1
+    last_code = top if last_code is None else last_code
+    values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=40 * (1 << bits),
+                  INPUT_START=start, INPUT_STOP=stop, TRANSITIONS="1'b1",
+                  TRANSITION_RESOLUTION=float(resolution), LAST_CODE=last_code)
+    values.update(extra or {})
+    stdout = logic.icarus(name, MODEL_SOURCES, folder, icarus_arguments(values))
+    bottom, levels = read_transitions(stdout, bits)
+    missing = [code for code in range(bottom + 1, last_code + 1) if np.isnan(levels[code])]
+    if missing:
+        raise ModelError(f"{name}: no transition found to code {missing[0]}")
+    with open(pathlib.Path(folder) / f"{name}.csv", "w") as table:
+        table.write("code,level\n")
+        for code in range(bottom + 1, last_code + 1):
+            table.write(f"{code},{levels[code]:.12f}\n")
+    return bottom, levels
+
+
+def residue_lsb(code, state, vdd, capacitor_ratio):
+    """Code resolved by the integrator output at the load edge, in LSB."""
+    return code + state / (capacitor_ratio * vdd)
+
+
+def dc_conversion(folder, parameters, vdd, temperature, seed, bits, vin_fraction):
+    """The first code after reset at a DC input, as the transistor bench judges it, and
+    the integrator output at its load edge."""
     defines = model_defines(parameters, vdd, temperature, seed)
     codes = run_model(folder, f"dc{bits}", defines, bits, 1, vin_fraction)
-    return codes[0][0]
+    return codes[0][0], codes[0][3]
 
 
 def ramp_linearity(record, bits):
     """Code 0 never occurs when the reset state decides the first bit as 1, and code 1
     then holds the bottom over-range."""
-    codes = [code for code, _, _ in record]
+    codes = [entry[0] for entry in record]
     return measure.linearity(codes, bits, low_code=0 if 0 in codes else 1)
 
 
@@ -313,21 +440,22 @@ def main():
     write_parameters(folder / "parameters.txt", parameters)
     defines = model_defines(parameters, vdd, temperature, seed)
 
-    # 8-bit ramp for INL, 10-bit ramp for DNL, both over-ranged at each end
+    # 8-bit ramp for INL, over-ranged at each end
     span = (-RAMP_OVERRANGE, 1 + RAMP_OVERRANGE)
     ramp8 = run_model(folder, "ramp8", defines, 8,
                       int(256 * (1 + 2 * RAMP_OVERRANGE) * RAMP8_PER_CODE), *span)
-    ramp10 = run_model(folder, "ramp10", defines, 10,
-                       int(1024 * (1 + 2 * RAMP_OVERRANGE) * RAMP10_PER_CODE), *span)
     linearity8 = ramp_linearity(ramp8, 8)
-    linearity10 = ramp_linearity(ramp10, 10)
+
+    # 10-bit transitions for DNL, noiseless
+    bottom, levels = search_transitions(folder, "transitions10", noiseless(defines), 10)
+    linearity10 = measure.transition_linearity(levels, 10, low_code=bottom)
 
     # 10-bit sine
     amplitude = 0.5 * 10 ** (SINE_LEVEL_DBFS / 20)
     sine = run_model(folder, "sine10", defines, 10, SINE_CONVERSIONS, 0.5, amplitude=amplitude)
-    times = np.array([time for _, _, time in sine])
+    times = np.array([entry[2] for entry in sine])
     rate = 1 / float(np.median(np.diff(times)))
-    tone = measure.sndr(np.array([code for code, _, _ in sine], dtype=float), rate,
+    tone = measure.sndr(np.array([entry[0] for entry in sine], dtype=float), rate,
                         frequency=SINE_FREQUENCY)
 
     for name, value in parameters.items():
@@ -338,6 +466,7 @@ def main():
     print(f"inl10_lsb = {abs(linearity10.worst_inl):.4f}")
     print(f"dnl_lsb = {abs(linearity10.worst_dnl):.4f}")
     print(f"dnl_code = {linearity10.worst_dnl_code}")
+    print(f"dnl_resolution_lsb = {TRANSITION_RESOLUTION_LSB:.4f}")
     print(f"sndr_db = {tone.sndr:.2f}")
     print(f"sine_frequency_hz = {tone.frequency:.2f}")
     return 0

@@ -2,7 +2,7 @@
 
 // Real-number model of the modulator, one step a clock. The comparator decides on
 // the rising edge, and at the falling edge the sampled input moves the charge
-// Cs (vin - bit vdda - Vos) into Ci through an OTA of finite gain that first takes
+// Cs (vin - bit vdda + Vos) into Ci through an OTA of finite gain that first takes
 // the charge-sharing kick, then slews and then settles linearly for the phase-2 time.
 // The defaults are an ideal loop, so the logic's testbench can run around it too.
 module modulator_model #(
@@ -10,6 +10,7 @@ module modulator_model #(
     parameter real TEMPERATURE = 27.0,          // C
     parameter real SAMPLING_CAPACITANCE = 0.5e-12,
     parameter real CAPACITOR_RATIO = 0.25,      // Cs / Ci
+    parameter real STEP_GAIN = 1.0,             // settled step over a (vin - bit vdda), infinite gain
     parameter real OTA_GAIN = 1.0e30,
     parameter real OTA_OFFSET = 0.0,            // V, summing node above vcm
     parameter real KICK = 0.0,                  // output jump over the bottom-plate step
@@ -102,8 +103,11 @@ module modulator_model #(
             in_reset = 1'b0;
 
             // charge balance at the summing node with finite gain
+            // The offset holds the top plate Vos above vcm in phase 2 and at vcm in
+            // phase 1, so it adds to the input.
             bottom_step = (bit_value ? VDDA : 0.0) - sampled;
-            target = (state * (1.0 + 1.0 / OTA_GAIN) - CAPACITOR_RATIO * (bottom_step + OTA_OFFSET))
+            target = (state * (1.0 + 1.0 / OTA_GAIN)
+                      - CAPACITOR_RATIO * STEP_GAIN * (bottom_step - OTA_OFFSET))
                      / (1.0 + (1.0 + CAPACITOR_RATIO) / OTA_GAIN);
 
             // kick, slew and linear settling

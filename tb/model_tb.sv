@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// The logic of rtl/ around the modulator model, fed a ramp, a sine or a DC input.
+// The logic of rtl/ around the modulator model, fed a ramp, a sine or a DC input,
+// or searching the code transitions by bisection of a DC input (TRANSITIONS).
 // analysis/model.py sets the parameters with -D and reads one line for each code.
 
 `ifndef VDDA
@@ -8,6 +9,15 @@
 `endif
 `ifndef TEMPERATURE
 `define TEMPERATURE 27.0
+`endif
+`ifndef SAMPLING_CAPACITANCE
+`define SAMPLING_CAPACITANCE 0.5e-12
+`endif
+`ifndef CAPACITOR_RATIO
+`define CAPACITOR_RATIO 0.25
+`endif
+`ifndef STEP_GAIN
+`define STEP_GAIN 1.0
 `endif
 `ifndef OTA_GAIN
 `define OTA_GAIN 1.0e30
@@ -39,6 +49,9 @@
 `ifndef COMPARATOR_OFFSET
 `define COMPARATOR_OFFSET 0.0
 `endif
+`ifndef DECISION_DELAY_NS
+`define DECISION_DELAY_NS 40.0
+`endif
 `ifndef SENSOR_SIGMA
 `define SENSOR_SIGMA 0.0
 `endif
@@ -66,6 +79,24 @@
 `ifndef SINE_FREQUENCY
 `define SINE_FREQUENCY 200.0
 `endif
+`ifndef TRANSITIONS
+`define TRANSITIONS 1'b0
+`endif
+`ifndef TRANSITION_RESOLUTION
+`define TRANSITION_RESOLUTION 0.00390625
+`endif
+`ifndef LAST_CODE
+`define LAST_CODE 1023
+`endif
+`ifndef PLANTED_LOW
+`define PLANTED_LOW 2.0
+`endif
+`ifndef PLANTED_HIGH
+`define PLANTED_HIGH 2.0
+`endif
+`ifndef PLANTED_SHIFT
+`define PLANTED_SHIFT 0.0
+`endif
 
 module model_tb;
 
@@ -73,6 +104,9 @@ module model_tb;
     localparam real TWO_PI = 6.283185307179586;
     localparam int  CONVERSION_CLOCKS = `LONG ? 1028 : 260;
     localparam real RECORD_NS = `CONVERSIONS * CONVERSION_CLOCKS * PERIOD_NS;
+    localparam int  TOP_CODE = `LONG ? 1023 : 255;
+    localparam real LSB = `LONG ? 1.0 / 1024.0 : 1.0 / 256.0;
+    localparam int  LAST_CODE = (`LAST_CODE < TOP_CODE) ? `LAST_CODE : TOP_CODE;
 
     logic       clock = 1'b0;
     logic       reset_n = 1'b0;
@@ -87,6 +121,15 @@ module model_tb;
     real        fraction_sum = 0.0;
     int         fraction_count = 0;
     int         codes = 0;
+
+    // transition search
+    real        probe = `INPUT_START;
+    real        low;
+    real        high;
+    real        step;
+    int         high_code;
+    int         target = -1;
+    bit         bracketed = 1'b0;
 
     always #(PERIOD_NS / 2.0) clock = ~clock;
 
@@ -104,6 +147,9 @@ module model_tb;
     modulator_model #(
         .VDDA              (`VDDA),
         .TEMPERATURE       (`TEMPERATURE),
+        .SAMPLING_CAPACITANCE (`SAMPLING_CAPACITANCE),
+        .CAPACITOR_RATIO   (`CAPACITOR_RATIO),
+        .STEP_GAIN         (`STEP_GAIN),
         .OTA_GAIN          (`OTA_GAIN),
         .OTA_OFFSET        (`OTA_OFFSET),
         .KICK              (`KICK),
@@ -116,7 +162,8 @@ module model_tb;
         .COMPARATOR_OFFSET (`COMPARATOR_OFFSET),
         .SENSOR_SIGMA      (`SENSOR_SIGMA),
         .THERMAL_NOISE     (`THERMAL_NOISE),
-        .SEED              (`SEED)
+        .SEED              (`SEED),
+        .DECISION_DELAY_NS (`DECISION_DELAY_NS)
     ) modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
@@ -124,14 +171,22 @@ module model_tb;
         .decision         (decision)
     );
 
-    // input, a ramp from the release of reset_n plus a sine
+    // input, a ramp from the release of reset_n plus a sine, or the search's probe
     // It is updated on the rising edge, half a period ahead of the sampling edge.
+    // The planted shift lowers the input inside one window, so that a test can move
+    // a single transition up by a known amount.
     always @(posedge clock) begin
         real elapsed;
         elapsed  = ($realtime > release_ns) ? $realtime - release_ns : 0.0;
-        fraction = `INPUT_START + (`INPUT_STOP - `INPUT_START) * elapsed / RECORD_NS
-                   + `SINE_AMPLITUDE * $sin(TWO_PI * `SINE_FREQUENCY * elapsed * 1.0e-9);
-        vin      = `VDDA * fraction;
+        if (`TRANSITIONS)
+            fraction = probe;
+        else
+            fraction = `INPUT_START + (`INPUT_STOP - `INPUT_START) * elapsed / RECORD_NS
+                       + `SINE_AMPLITUDE * $sin(TWO_PI * `SINE_FREQUENCY * elapsed * 1.0e-9);
+        if (fraction >= `PLANTED_LOW && fraction < `PLANTED_HIGH)
+            vin = `VDDA * (fraction - `PLANTED_SHIFT);
+        else
+            vin = `VDDA * fraction;
     end
 
     // mean input of each conversion, taken at the sampling edges
@@ -141,18 +196,70 @@ module model_tb;
             fraction_count++;
         end
 
+    // Each code with the integrator output at the load edge, which the model changes
+    // only on falling edges.
     always @(posedge clock) begin
         #1;
         if (code_valid) begin
-            $display("code index=%0d time_ns=%0.1f code=%0d long=%0d fraction=%0.9f",
+            $display("code index=%0d time_ns=%0.1f code=%0d long=%0d fraction=%0.9f state=%0.9e",
                      codes, $realtime, code, code_long,
-                     fraction_sum / ((fraction_count > 0) ? fraction_count : 1));
+                     fraction_sum / ((fraction_count > 0) ? fraction_count : 1), modulator.state);
             codes++;
             fraction_sum = 0.0;
             fraction_count = 0;
+            if (`TRANSITIONS) search(code);
             if (codes == `CONVERSIONS) $finish;
         end
     end
+
+    // Bisection for the lowest input that gives at least code target, from the
+    // bracket left by the code below. The codes must rise with the input.
+    task automatic search(input int code);
+        if (target < 0) begin
+            $display("bottom code=%0d level=%0.12f", code, probe);
+            low    = probe;
+            target = code + 1;
+            step   = LSB;
+        end else if (!bracketed) begin
+            if (code >= target) begin
+                high      = probe;
+                high_code = code;
+                bracketed = 1'b1;
+            end else begin
+                low  = probe;
+                step = LSB / 2.0;
+            end
+        end else if (code >= target) begin
+            high      = probe;
+            high_code = code;
+        end else begin
+            low = probe;
+        end
+
+        if (bracketed && high - low <= `TRANSITION_RESOLUTION * LSB) begin
+            // A code that the bracket skips gets the same level.
+            while (target <= high_code && target <= LAST_CODE) begin
+                $display("transition code=%0d level=%0.12f", target, 0.5 * (low + high));
+                target++;
+            end
+            if (target > LAST_CODE) begin
+                $finish;
+                return;
+            end
+            low       = high;
+            bracketed = 1'b0;
+            step      = LSB;
+        end
+
+        if (bracketed)
+            probe = 0.5 * (low + high);
+        else
+            probe = low + step;
+        if (probe > `INPUT_STOP) begin
+            $display("search stopped below code %0d at %0.6f", target, probe);
+            $finish;
+        end
+    endtask
 
     initial begin
         repeat (8) @(posedge clock);

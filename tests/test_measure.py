@@ -182,6 +182,82 @@ def test_linearity_refuses_a_thin_or_short_ramp():
         measure.linearity(codes[codes < 255], 8)
 
 
+# Linearity from transition levels
+
+def transition_levels(bits, low_code=0, shifts=()):
+    """Ideal levels in LSB, levels[k] = k, with (code, shift) pairs planted."""
+    levels = np.arange(1 << bits, dtype=float)
+    levels[:low_code + 1] = np.nan
+    for code, shift in shifts:
+        levels[code] += shift
+    return levels
+
+
+def test_ideal_transitions_read_zero():
+    result = measure.transition_linearity(transition_levels(10), 10)
+    assert result.counts is None
+    assert np.allclose(result.dnl[1:-1], 0, atol=1e-12)
+    assert np.allclose(result.inl[1:], 0, atol=1e-12)
+    assert np.isnan(result.dnl[0]) and np.isnan(result.dnl[1023]) and np.isnan(result.inl[0])
+
+
+def test_planted_sixteenth_of_an_lsb():
+    # transition 300 raised by 1/16 LSB widens code 299 and narrows code 300
+    result = measure.transition_linearity(transition_levels(10, shifts=[(300, 1 / 16)]), 10)
+    assert result.dnl[299] == pytest.approx(1 / 16, abs=1e-12)
+    assert result.dnl[300] == pytest.approx(-1 / 16, abs=1e-12)
+    assert result.inl[300] == pytest.approx(1 / 16, abs=1e-12)
+    assert np.allclose(np.delete(result.dnl[1:-1], [298, 299]), 0, atol=1e-12)
+    assert abs(result.worst_dnl) == pytest.approx(1 / 16)
+
+
+def test_transitions_agree_with_the_histogram():
+    edges = ideal_edges(8)
+    edges[99] += 0.25
+    edges[200] -= 0.5
+    histogram = measure.linearity(ramp_codes(edges), 8)
+    levels = np.concatenate(([np.nan], edges))
+    result = measure.transition_linearity(levels, 8)
+    assert np.allclose(result.dnl[1:-1], histogram.dnl[1:-1], atol=0.02)
+    assert np.allclose(result.inl[1:], histogram.inl[1:], atol=0.02)
+
+
+def test_transitions_worst_in_both_orders():
+    small, large = (40, -0.1), (200, 0.3)
+    for shifts in ([small, large], [large, small]):
+        result = measure.transition_linearity(transition_levels(8, shifts=shifts), 8)
+        assert result.worst_dnl == pytest.approx(0.3) and result.worst_dnl_code == 199
+        assert result.worst_inl == pytest.approx(0.3) and result.worst_inl_code == 200
+    shifts = [(40, 0.3), (200, -0.1)]
+    result = measure.transition_linearity(transition_levels(8, shifts=shifts), 8)
+    assert result.worst_dnl == pytest.approx(0.3) and result.worst_dnl_code == 39
+
+
+def test_transitions_above_a_bottom_code_of_one():
+    levels = transition_levels(8, low_code=1)
+    result = measure.transition_linearity(levels, 8, low_code=1)
+    assert np.isnan(result.dnl[1]) and np.isnan(result.inl[1])
+    assert np.allclose(result.dnl[2:-1], 0, atol=1e-12)
+    with pytest.raises(ValueError):
+        measure.transition_linearity(levels, 8, low_code=0)
+
+
+def test_transition_linearity_refuses_garbled_levels():
+    levels = transition_levels(8)
+    gap = levels.copy()
+    gap[17] = np.nan
+    falling = levels.copy()
+    falling[17] = 15.5
+    flat = np.where(np.isnan(levels), np.nan, 3.0)
+    for bad in (gap, falling, flat, levels[:-1], levels.reshape(16, 16)):
+        with pytest.raises(ValueError):
+            measure.transition_linearity(bad, 8)
+    with pytest.raises(ValueError):
+        measure.transition_linearity(levels, 8, low_code=2)
+    with pytest.raises(ValueError):
+        measure.transition_linearity(levels, 1)
+
+
 # SNDR
 
 def test_full_scale_sine_through_ideal_quantisers():

@@ -80,18 +80,187 @@ def test_stimulus_times_rise():
 
 
 def test_read_codes_refuses_a_garbled_line():
-    good = "code index=0 time_ns=94231.7 code=95 long=0 fraction=0.370000000"
-    assert model.read_codes(good) == [(95, 0.37, pytest.approx(94231.7e-9))]
+    good = "code index=0 time_ns=94231.7 code=95 long=0 fraction=0.370000000 state=-2.1e-01"
+    assert model.read_codes(good) == [(95, 0.37, pytest.approx(94231.7e-9), -0.21)]
     with pytest.raises(model.ModelError):
-        model.read_codes("code index=0 time_ns=94231.7 code=x long=0 fraction=0.37")
+        model.read_codes("code index=0 time_ns=94231.7 code=x long=0 fraction=0.37 state=0")
+    with pytest.raises(model.ModelError):
+        model.read_codes("code index=0 time_ns=94231.7 code=95 long=0 fraction=0.37")
 
 
 def test_ideal_model_gives_the_ideal_count(tmp_path):
     # 0.37 of the supply over 256 clocks from x = 0 counts 95 ones
     codes = model.run_model(tmp_path, "ideal", {"VDDA": 3.0}, 8, 2, 0.37)
-    assert [code for code, _, _ in codes] == [95, 95]
+    assert [entry[0] for entry in codes] == [95, 95]
     codes = model.run_model(tmp_path, "ideal", {"VDDA": 3.0}, 10, 1, 0.37)
     assert codes[0][0] == 379
+
+
+# Known answers of the model's equations
+# Runs start from x0 = RESET_STATE = RELEASE_STATE. With an ideal OTA the resolved
+# code is exactly M (vin + Vos) / vdda + x0 / (a vdda), one clock too many or too
+# few would move it by up to 1 LSB.
+
+VDDA = 3.0
+RATIO = 0.25
+
+
+def conversion(folder, bits, fraction, x0=0.0, **parameters):
+    defines = {"VDDA": VDDA, "RESET_STATE": x0, "RELEASE_STATE": x0, **parameters}
+    code, _, _, state = model.run_model(folder, "known", defines, bits, 1, fraction)[0]
+    return code, state
+
+
+@pytest.mark.parametrize("fraction", [0.1, 0.37, 0.5, 0.9])
+def test_resolved_code_of_the_ideal_model(tmp_path, fraction):
+    code, state = conversion(tmp_path, 8, fraction, x0=2e-3)
+    resolved = model.residue_lsb(code, state, VDDA, RATIO)
+    assert resolved == pytest.approx(256 * fraction + 2e-3 / (RATIO * VDDA), abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, code", [(20e-3, 518), (-20e-3, 506)])
+def test_ota_offset_adds_to_the_input(tmp_path, offset, code):
+    # +20 mV at 10-bit mid-scale raises the code by 1024 x 20 mV / 3.3 V = 6.2 LSB
+    found, state = model.run_model(tmp_path, "offset", {"VDDA": 3.3, "OTA_OFFSET": offset},
+                                   10, 1, 0.5)[0][0::3]
+    assert found == code
+    assert model.residue_lsb(found, state, 3.3, RATIO) == pytest.approx(
+        512 + 1024 * offset / 3.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("fraction, x0", [(0.0, -0.1), (1.0, 0.1)])
+def test_ota_gain_leaks_the_state(tmp_path, fraction, x0):
+    # Every bit equals the input, so no charge moves and the state only leaks by
+    # (1 + 1/A) / (1 + (1 + a)/A) a clock, towards vcm from either side.
+    gain = 1000.0
+    code, state = conversion(tmp_path, 8, fraction, x0=x0, OTA_GAIN=gain)
+    leak = (1 + 1 / gain) / (1 + (1 + RATIO) / gain)
+    assert code == (0 if x0 < 0 else 255)
+    assert state == pytest.approx(x0 * leak ** 256, rel=1e-6)
+    assert abs(state) < 0.95 * abs(x0)
+
+
+def single_step(fraction):
+    """x0 and the ideal target of the one step that moves charge: down from +0.1 V at
+    zero input (bit 1), or up from -0.1 V at full input (bit 0)."""
+    if fraction == 0.0:
+        return 0.1, 0.1 - RATIO * VDDA, VDDA
+    return -0.1, -0.1 + RATIO * VDDA, -VDDA
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0])
+@pytest.mark.parametrize("kick", [0.1, -0.1])
+def test_kick_sets_the_slewing_distance(tmp_path, fraction, kick):
+    # Slewing at 1 V/us for 170 ns covers 0.17 V of the distance from the kicked
+    # output to the target, and Ci keeps a/(1 + a) of the rest.
+    x0, target, bottom_step = single_step(fraction)
+    _, state = conversion(tmp_path, 8, fraction, x0=x0, KICK=kick, SLEW_UP=1e6, SLEW_DOWN=1e6,
+                          SETTLING_TAU=1e-12, PHASE2_TIME=170e-9)
+    distance = target - (x0 + kick * bottom_step)
+    shortfall = distance - math.copysign(0.17, distance)
+    assert state == pytest.approx(target - RATIO / (1 + RATIO) * shortfall, abs=1e-9)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0])
+def test_carry_of_the_linear_shortfall(tmp_path, fraction):
+    # Two time constants of linear settling leave exp(-2) of the step, and Ci keeps
+    # a/(1 + a) of it, so the state stops short of the target in both directions.
+    x0, target, _ = single_step(fraction)
+    _, state = conversion(tmp_path, 8, fraction, x0=x0, SETTLING_TAU=85e-9, PHASE2_TIME=170e-9)
+    shortfall = (target - x0) * math.exp(-2)
+    assert state == pytest.approx(target - RATIO / (1 + RATIO) * shortfall, abs=1e-9)
+
+
+def test_step_gain_scales_the_step(tmp_path):
+    x0, target, _ = single_step(0.0)
+    _, state = conversion(tmp_path, 8, 0.0, x0=x0, STEP_GAIN=0.99)
+    assert state == pytest.approx(x0 + 0.99 * (target - x0), abs=1e-9)
+
+
+# Transition search
+
+def ideal_transition(code, x0, bits=8):
+    """Lowest input fraction for code, ideal model, threshold at vcm: the code is
+    ceil((M - 1) vin / vdda + x0 / (a vdda))."""
+    size = 1 << bits
+    return (code - 1 - x0 / (RATIO * VDDA)) / (size - 1)
+
+
+def search(folder, planted=None):
+    x0 = 1e-3
+    extra = {}
+    if planted is not None:
+        code, shift = planted
+        level = ideal_transition(code, x0)
+        extra = {"PLANTED_LOW": level - 0.5 / 256, "PLANTED_HIGH": level + 0.5 / 256,
+                 "PLANTED_SHIFT": shift / 256}
+    defines = {"VDDA": VDDA, "RESET_STATE": x0, "RELEASE_STATE": x0}
+    bottom, levels = model.search_transitions(folder, "search", defines, 8,
+                                              start=ideal_transition(95.5, x0),
+                                              stop=0.5, last_code=104, extra=extra)
+    expected = np.array([ideal_transition(code, x0) for code in range(bottom + 1, 105)])
+    return bottom, (levels[bottom + 1:105] - expected) * 256
+
+
+# Each level is the middle of a bracket no wider than the resolution.
+HALF_BRACKET = model.TRANSITION_RESOLUTION_LSB / 2 + 1e-9
+
+
+def test_search_finds_the_ideal_transitions(tmp_path):
+    bottom, errors = search(tmp_path)
+    assert bottom == 95
+    assert np.max(np.abs(errors)) <= HALF_BRACKET
+
+
+def test_search_resolves_a_planted_sixteenth(tmp_path):
+    # transition 100 moved up by 1/16 LSB, the others in place
+    bottom, errors = search(tmp_path, planted=(100, 1 / 16))
+    planted = 100 - bottom - 1
+    assert errors[planted] == pytest.approx(1 / 16, abs=HALF_BRACKET)
+    others = np.delete(errors, planted)
+    assert np.max(np.abs(others)) <= HALF_BRACKET
+
+
+def test_search_at_a_coarse_resolution_misses_by_more(tmp_path):
+    # the same search to 1/4 LSB cannot place every level within 1/64 LSB
+    x0 = 1e-3
+    defines = {"VDDA": VDDA, "RESET_STATE": x0, "RELEASE_STATE": x0}
+    bottom, levels = model.search_transitions(tmp_path, "coarse", defines, 8,
+                                              start=ideal_transition(95.5, x0), stop=0.5,
+                                              last_code=104, resolution=0.25)
+    expected = np.array([ideal_transition(code, x0) for code in range(bottom + 1, 105)])
+    errors = np.abs(levels[bottom + 1:105] - expected) * 256
+    assert np.max(errors) <= 0.125 + 1e-9
+    assert np.max(errors) > 1 / 64
+
+
+def test_read_transitions_refuses_a_garbled_or_failed_search():
+    good = "bottom code=1 level=-0.01\ntransition code=2 level=0.000977\n"
+    bottom, levels = model.read_transitions(good, 8)
+    assert bottom == 1 and levels[2] == pytest.approx(0.000977)
+    for bad in ["bottom code=1 level=-0.01\ntransition code=2 level=x\n",
+                "transition code=2 level=0.000977\n",
+                good + "transition code=2 level=0.001\n",
+                good + "search stopped below code 3 at 1.01\n"]:
+        with pytest.raises(model.ModelError):
+            model.read_transitions(bad, 8)
+
+
+# Capacitors
+
+def test_capacitors_from_the_circuit_files():
+    sampling, ratio = model.capacitors()
+    unit = 12.86 ** 2 * 1.5e-15 + 4 * 12.86 * 40e-18
+    assert sampling == pytest.approx(2 * unit, rel=1e-9)
+    assert ratio == pytest.approx(0.25, rel=1e-9)
+
+
+def test_capacitor_units_need_a_unit(tmp_path):
+    deck = tmp_path / "block.sp"
+    deck.write_text("xc1 a b cap_cmim w=10u l=10u\nxc2 a c cap_cmim w=10u l=10u\n")
+    assert model.capacitor_units(deck, ("b", "a")) == pytest.approx(150e-15 + 40 * 40e-18)
+    with pytest.raises(model.ModelError):
+        model.capacitor_units(deck, ("a", "d"))
 
 
 def test_model_parameters_reach_the_codes(tmp_path):
