@@ -48,6 +48,7 @@ xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_b
 
 .csparam period={period} conversion_clocks={conversion_clocks} stop_time={stop_time}
 .csparam max_step={max_step}
+.csparam half_logic={vdd_logic/2}
 
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run
 * time, so it is set back to 7. Without a 4 ns maximum step, two runs in five
@@ -57,6 +58,7 @@ xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_b
 
 .control
 save v(code_valid) i(vdda_mod) i(vddd_mod)
+save v(clock_mod) v(xmodulator.out) v(vcm)
 tran 10n $&stop_time 0 $&max_step
 meas tran code_time when v(code_valid)=0.6 rise=1
 let window_start = code_time - conversion_clocks*period
@@ -65,5 +67,14 @@ meas tran vddd_current avg i(vddd_mod) from=$&window_start to=$&code_time
 echo "adc_code_time_s = $&code_time"
 echo "adc_vdda_current_a = $&vdda_current"
 echo "adc_vddd_current_a = $&vddd_current"
+
+* integrator output at the load edge, the last clock edge before code_valid
+let edge_search = code_time - 0.75*period
+meas tran load_edge when v(clock_mod)=$&half_logic rise=1 td=$&edge_search
+let load_time = load_edge - 1n
+meas tran load_out find v(xmodulator.out) at=$&load_time
+meas tran load_vcm find v(vcm) at=$&load_time
+let load_state = load_out - load_vcm
+echo "adc_load_state_v = $&load_state"
 .endc
 .end
