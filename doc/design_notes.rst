@@ -223,3 +223,23 @@ The phase-2 step could read a slewing output as settled
    a slew rate and a time constant instead of an error, because the value at the
    end of the window was taken as final. step_response now fails when the output
    still moves by more than 1 mV over the last 100 ns.
+
+The model's OTA offset moved codes the wrong way
+   At 10-bit mid-scale, +20 mV of OTA offset gave 505 where the charge balance
+   gives about 518. The model subtracted the offset together with the bottom-plate
+   step, but the summing node sits V_os above vcm in phase 2 while the top plate of
+   Cs was at vcm in phase 1, so the offset adds to the input. The sign is mended,
+   and tests/test_model.py checks +20 and -20 mV against 518 and 506.
+
+The 10-bit DNL was the histogram's own floor
+   Eight conversions a code resolve 1/8 LSB, and an ideal converter read 0.126 LSB
+   as well. The DNL now comes from transition levels, which the testbench finds by
+   bisection of a DC input in a noiseless model run, each to 1/256 LSB.
+
+Model parameters taken at mid-rail or typed
+   The OTA gain came from mid-rail (75.7 dB at slow_hot), while the output swings to
+   vcm - vdd/4 where the gain is 64.9 dB, the measured step gain was unused, and the
+   comparator's offset and delay were typed as 0 and 40 ns. The model now takes the
+   lower end-of-swing gain, the step gain, and the comparator's offset and delay
+   from block simulations at the run's corner.
+

@@ -3,11 +3,11 @@ Modulator model
 
 The real-number model (model/modulator.sv) stands in for the modulator wherever a
 record is too long for the transistors: the 8-bit ramp behind the INL, the 10-bit
-ramp behind the DNL and the 200 Hz sine behind the SNDR. It takes one step a clock
-and drives the real logic of rtl/ in Icarus, so the code it gives has passed
-through the same conversion control and decimator as on silicon. With its default
-parameters it is an ideal loop, and the logic's own testbench runs around it in
-that form.
+transition search behind the DNL and the 200 Hz sine behind the SNDR. It takes one
+step a clock and drives the real logic of rtl/ in Icarus, so the code it gives has
+passed through the same conversion control and decimator as on silicon. With its
+default parameters it is an ideal loop, and the logic's own testbench runs around
+it in that form.
 
 Equations
 ---------
@@ -19,19 +19,24 @@ b = (x > V_cmp). At the falling edge the sampler has held
 
    v_s = v_{in} + n_{sensor} + n_{kTC}
 
-and in phase 2 the DAC moves the bottom plate by Δ = b vdda - v_s. Charge
-balance at the summing node with an OTA of gain A and input offset V_os gives the
-settled output
+and in phase 2 the DAC moves the bottom plate by Δ = b vdda - v_s. The OTA's
+offset holds the summing node V_os above vcm in phase 2, while the top plate of Cs
+sat at vcm in phase 1, so the offset adds to the input. Charge balance at the
+summing node with an OTA of gain A gives the settled output
 
 .. math::
 
-   x_t = \frac{x\,(1 + 1/A) - a\,(Δ + V_{os})}{1 + (1 + a)/A}, \qquad a = C_s/C_i = 1/4
+   x_t = \frac{x\,(1 + 1/A) - g\,a\,(Δ - V_{os})}{1 + (1 + a)/A}, \qquad a = C_s/C_i
 
-so finite gain is a leak of about a/A a clock and a gain error of the step. Before
-the OTA responds, charge sharing moves the output to x + k Δ. The OTA then has the
-phase-2 time T to cover the distance d = x_t - (x + k Δ). It slews at its output
-current (SR, different up and down) until the distance left is SR τ, which it
-follows linearly with the loop's time constant τ. The shortfall at the end of
+so finite gain is a leak of about a/A a clock and a gain error of the step, and g
+is what is left of the measured step gain once that error is taken out. With an
+ideal OTA a step is a (v_in - b vdda + V_os), and +20 mV of offset raises a 10-bit
+mid-scale code at 3.3 V by 1024 x 20 mV / 3.3 V = 6.2 LSB, from 512 to 518.
+
+Before the OTA responds, charge sharing moves the output to x + k Δ. The OTA then
+has the phase-2 time T to cover the distance d = x_t - (x + k Δ). It slews at its
+output current (SR, different up and down) until the distance left is SR τ, which
+it follows linearly with the loop's time constant τ. The shortfall at the end of
 phase 2 is
 
 .. math::
@@ -52,49 +57,76 @@ after reset starts from the state that the opening reset gate leaves. The sensor
 30 nV/rtHz through 2 kOhm is 0.47 mV a sample on Cs, and kT/C of 0.5 pF is about
 0.1 mV at 125 C. Both come from the model's own generator with a fixed seed.
 
+tests/test_model.py runs the model in Icarus on single conversions whose answer
+is known in closed form: the resolved code of the ideal loop at four inputs, the
+offset at +20 and -20 mV (codes 518 and 506), the leak of a state of either sign
+when every bit equals the input, and a single step down or up that slews with a
+kick of either sign or settles linearly for two time constants, with the carry.
+
 Parameters
 ----------
 
-analysis/model.py runs two block simulations at signoff's corner through
+analysis/model.py runs four block simulations at signoff's corner through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the OTA and the integrator are their
-extraction, before each model run. The adc8 command runs the same two
-simulations at its own corner.
+extraction, and reads the capacitors from the circuit files. The adc8 command
+does the same at its own corner. Every parameter is printed with the model's
+figures and written beside the run as parameters.txt.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - From
-   * - A, and the unity-gain frequency (printed only)
-     - benches/ota_ac.sp
+     - Source
+   * - A
+     - benches/ota_ac.sp, the lower of the DC gains with the output at vcm + vdd/4
+       and at vcm - vdd/4, the ends of the integrator's swing, where the gain is
+       lowest. The mid-rail gain of the ota_dc_gain row is printed as
+       ota_gain_mid_db, and the unity-gain frequency is printed only.
+   * - C_s, a
+     - the circuit files: the cap_cmim units between top and bottom in
+       circuits/sampler.sp (2) and between sum and feedback in
+       circuits/integrator.sp (8), each w l times the kit's nominal 1.5 fF/um2 plus
+       its perimeter times 0.04 fF/um. C_s sets kT/C, and a sets the step, the carry
+       and the resolved code.
+   * - g
+     - benches/integrator_phase2.sp, the settled step over a Δ, the mean of the
+       two steps, divided by the model's own finite-gain factor
+       1/(1 + (1 + a)/A)
    * - k, SR up and down, τ, V_os
-     - benches/integrator_phase2.sp, two full-scale steps (10% of supply with b = 1,
-       90% with b = 0) in a phase 2 stretched to 2 us, so that each settles
-       completely
+     - the same bench, two full-scale steps (10% of supply with b = 1, 90% with
+       b = 0) in a phase 2 stretched to 2 us, so that each settles completely
    * - T
      - the same bench, phase2_late rising to phase2 falling in an ordinary clock
    * - reset state, release state
      - the same bench, the output at the end of reset and at the end of the first
        phase 1 after it
    * - V_cmp
-     - 0, the nominal comparator. Its bench makes no wrong decision at +/-1 mV.
+     - benches/comparator_offset.sp, nominal devices: the differential input at
+       which the decision turns from 0 to 1, by bisection from +/-4 mV in 9
+       halvings (16 uV), each decision a fresh run from the supply ramp, so that no
+       decision carries over to the next
+   * - decision delay
+     - benches/comparator.sp, delay_ns, strobe to bit for 1 mV of either sign
 
 The integrator_phase2 bench uses the real clock generator, sampler, DAC and
 comparator around the integrator. Only the DAC's bit is held by the bench, so that
 each step has the sign we want. The slew rate is read between 80% and 40% of the
 distance from the kick to the settled value, and τ from the last crossings of 30
-mV and 3 mV of error. analysis/model.py writes the parameters beside the run as
-parameters.txt.
+mV and 3 mV of error.
 
-.. list-table:: Block parameters at slow_hot, extracted OTA and integrator, from the model bench of the CI run of commit be8122f
+.. list-table:: Block parameters at slow_hot, extracted OTA and integrator, from ``signoff sim signoff/vasil_count.toml model --corner slow_hot`` on the working tree of 2026-12-25
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - A
-     - 75.7 dB
+   * - A (mid-rail 75.7 dB)
+     - 64.9 dB
    * - unity-gain frequency
      - 11.7 MHz
+   * - C_s, a
+     - 0.500 pF, 0.25
+   * - step gain against a (g before the finite-gain share is taken out)
+     - 0.993
    * - k
      - 0.135
    * - SR down, up
@@ -107,12 +139,20 @@ parameters.txt.
      - 0.16 mV, 0.55 mV
    * - V_os
      - 0.09 mV
-   * - step gain against a
-     - 0.993
+   * - V_cmp
+     - -0.04 mV
+   * - decision delay
+     - 1.7 ns
 
 With these values the largest step (about 1.0 V from the kick at 3.0 V) slews for
 about 58 ns and settles for about 107 ns, nearly 6 τ, so the shortfall is under
 1 mV and Ci keeps a fifth of it.
+
+The comparator and comparator_offset decks add about 6 CPU seconds (2.4 and 3.7 s
+at slow_hot, run by hand with that run's header and netlist) to every run that
+takes block parameters, the model bench and each adc8 run. All four block
+simulations together took 90 CPU seconds in the adc8 run at typical below, most
+of it in the phase-2 steps.
 
 Records and figures
 -------------------
@@ -126,7 +166,8 @@ Records and figures
      - 8-bit, ramp from -1% to 101% of supply over 4177 conversions (16 a code),
        code-density histogram, endpoint fit
    * - dnl_lsb
-     - 10-bit, the same ramp over 8355 conversions (8 a code)
+     - 10-bit, every code transition found by bisection of a DC input in a
+       noiseless run, each to 1/256 LSB (printed as dnl_resolution_lsb)
    * - sndr_db
      - 10-bit, -3 dBFS 200 Hz sine about mid-supply, 1024 conversions at 2782 S/s,
        4-term Blackman-Harris window
@@ -134,19 +175,101 @@ Records and figures
 The ramp runs past both rails so that both end codes collect over-range. The
 model has no input clamp, which the transistors would add. Because the reset
 state lies above the comparator's threshold, the first decision is always 1 and
-code 0 never occurs, so code 1 holds the bottom over-range in the histogram.
-analysis/measure.py computes INL, DNL and SNDR, and tests/test_measure.py checks
-it on ideal quantisers, planted missing and wide codes, bows of both signs and
-ideal sines.
+code 0 never occurs, so code 1 holds the bottom over-range.
 
-The model run takes about 11 minutes, most of it in the 10-bit ramp (8.6 million
-clocks in Icarus).
+A histogram of n conversions a code resolves 1/n LSB, and the 8 a code of a
+10-bit ramp gave 0.126 LSB for an ideal converter as well. The DNL therefore comes
+from transition levels. Every conversion starts from reset, so a noiseless model
+gives the same code for the same input, and the testbench can bisect the input
+for each code in turn. It starts 1 LSB above the last transition, steps up by half
+an LSB until the code is reached, then halves the bracket down to 1/256 LSB and
+prints its middle. A code that the bracket skips gets the same level (zero width).
+This costs about 9 conversions a code, 9300 in all. analysis/measure.py turns the
+levels into DNL and INL with the same endpoint conventions as the histogram.
+tests/test_model.py checks the search against the ideal loop, whose transitions
+are known in closed form, and against a transition planted 1/16 LSB high by the
+testbench, and tests/test_measure.py checks the arithmetic on planted levels.
+
+.. list-table:: Model figures at slow_hot, from ``signoff sim signoff/vasil_count.toml model --corner slow_hot`` on the working tree of 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - inl_lsb (8-bit)
+     - 0.056 LSB (code 34)
+   * - dnl_lsb (10-bit, to 1/256 LSB)
+     - 0.025 LSB (code 341)
+   * - sndr_db (10-bit)
+     - 58.8 dB
+
+With the planted fault tests/faults/ota_tail_current.patch applied to a copy of
+the same tree, the same command gave inl_lsb 5.75 (code 68), dnl_lsb 0.165 and
+sndr_db 35.2, because the quartered tail current slews at 3.5 V/us and phase 2 no
+longer settles.
+
+The model bench took 5 minutes at slow_hot on a shared machine, 3 of them in the
+transition search.
 
 Agreement with the transistors
 ------------------------------
 
 The adc8 command runs the whole ADC on transistors, then the block simulations at
 the same corner, then the model for one conversion at the same DC input with the
-same seed, and prints model_code and model_difference_lsb. The transistor bench
-carries the sensor noise but no device noise, and the model adds kT/C, so the two
-can differ by a code where the input sits near a transition.
+same seed. Codes alone can hardly tell a good model from an ideal one, because at
+10, 50 and 90% of supply the residue sits far from a code transition. Both sides
+therefore also give a resolved code
+
+.. math::
+
+   r = \mathrm{code} + \frac{x_{load}}{a\,\mathrm{vdda}}
+
+in LSB, where x_load is the integrator output above vcm at the load edge, the
+rising clock edge at which the logic loads the code (code_valid rises just after
+it). Phase 2 of the last counted clock has just ended there, so x_load is x[M] of
+
+.. math::
+
+   \mathrm{count} = M\,\frac{v_{in}}{\mathrm{vdda}} - \frac{x[M] - x[0]}{a\,\mathrm{vdda}}
+
+and r is M (v_in + V_os)/vdda + x[0]/(a vdda), nearly exactly. benches/adc.sp takes
+the first rising crossing of clock_mod after code_valid less three quarters of a
+period as the load edge, and reads v(xmodulator.out) - v(vcm) 1 ns before it.
+integrator_reset is registered on that edge and the reset gate closes a few ns
+later. The model prints its state at the same edge, which it changes only on
+falling edges.
+
+The command prints residue_lsb (transistors), model_residue_lsb and their
+distance model_residue_difference_lsb, which the row model_residue_agreement
+holds to 0.25 LSB at every corner and input. Sensor and kT/C noise come from
+different generators on the two sides, and the transistor bench has no device
+noise, but their mean over 256 samples moves r by under 0.01 LSB.
+
+One clock off in x_load would move r by (v_in - b vdda)/vdda, half an LSB at mid
+scale and 0.1 or 0.9 LSB at 10%. At typical the transistors gave 128.0173 at 50%
+and 25.6199 at 10%, against M (v_in + V_os)/vdda + x[0]/(a vdda) of 128.0085 and
+25.6085 with the bench's own V_os (0.10 mV) and release state (0.5 mV). Both sit
+within 0.012 LSB, so the edge is the right one.
+
+.. list-table:: adc8, ``signoff sim signoff/vasil_count.toml adc8 --corner CORNER --at vin_fraction=FRACTION`` on the working tree of 2026-12-25, extracted OTA and integrator
+   :header-rows: 1
+
+   * - Corner, input
+     - code, model_code
+     - residue_lsb
+     - model_residue_lsb
+     - model_residue_difference_lsb
+   * - typical, 10%
+     - 26, 26
+     - 25.6199
+     - 25.6165
+     - 0.0034
+   * - typical, 50%
+     - 128, 128
+     - 128.0173
+     - 128.0109
+     - 0.0064
+   * - slow_hot, 50%
+     - 128, 128
+     - 128.0141
+     - 128.0160
+     - 0.0019
