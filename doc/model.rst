@@ -245,10 +245,10 @@ different generators on the two sides, and the transistor bench has no device
 noise, but their mean over 256 samples moves r by under 0.01 LSB.
 
 One clock off in x_load would move r by (v_in - b vdda)/vdda, half an LSB at mid
-scale and 0.1 or 0.9 LSB at 10%. At typical the transistors gave 128.0173 at 50%
-and 25.6199 at 10%, against M (v_in + V_os)/vdda + x[0]/(a vdda) of 128.0085 and
-25.6085 with the bench's own V_os (0.10 mV) and release state (0.5 mV). Both sit
-within 0.012 LSB, so the edge is the right one.
+scale and 0.1 or 0.9 LSB at 10%. At typical the transistors gave 25.6199, 128.0173
+and 230.4067 at 10, 50 and 90%, against M (v_in + V_os)/vdda + x[0]/(a vdda) of
+25.6085, 128.0085 and 230.4085 with the bench's own V_os (0.10 mV) and release
+state (0.5 mV). All three sit within 0.012 LSB, so the edge is the right one.
 
 .. list-table:: adc8, ``signoff sim signoff/vasil_count.toml adc8 --corner CORNER --at vin_fraction=FRACTION`` on the working tree of 2026-12-25, extracted OTA and integrator
    :header-rows: 1
@@ -268,8 +268,23 @@ within 0.012 LSB, so the edge is the right one.
      - 128.0173
      - 128.0109
      - 0.0064
+   * - typical, 90%
+     - 230, 230
+     - 230.4067
+     - 230.3999
+     - 0.0068
    * - slow_hot, 50%
      - 128, 128
      - 128.0141
      - 128.0160
      - 0.0019
+   * - fast_cold, 50%
+     - 128, 128
+     - 128.0258
+     - 128.0139
+     - 0.0120
+
+Note that the transistors themselves sit within 0.03 LSB of the ideal loop here
+(an ideal model gives 128.0000 at 50%), so at 0.25 LSB the row catches errors in
+the model's structure, such as a clock off, a wrong capacitor ratio or a lost
+step, rather than in its small parameters.
