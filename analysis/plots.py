@@ -65,13 +65,29 @@ def transfer_plot(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def read_transitions(folder, name, bits):
+    """The bottom code and the transition levels that the model bench wrote."""
+    path = os.path.join(folder, f"{name}.csv")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or len(data) == 0:
+        raise ValueError(f"{path}: expected code and level columns")
+    codes = data[:, 0].astype(int)
+    if np.any(np.diff(codes) != 1) or codes[-1] != (1 << bits) - 1:
+        raise ValueError(f"{path}: codes are not consecutive up to the top code")
+    levels = np.full(1 << bits, np.nan)
+    levels[codes] = data[:, 1]
+    return int(codes[0]) - 1, levels
+
+
 def dnl_plot(folder, output):
-    _, _, result = record_linearity(folder, "ramp10", 10)
+    bottom, levels = read_transitions(folder, "transitions10", 10)
+    result = measure.transition_linearity(levels, 10, low_code=bottom)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(np.arange(result.dnl.size), result.dnl, drawstyle="steps-mid", linewidth=0.5)
     axis.set_xlabel("code")
     axis.set_ylabel("DNL (LSB)")
-    axis.set_title(f"worst {result.worst_dnl:+.3f} LSB at code {result.worst_dnl_code}", fontsize=9)
+    axis.set_title(f"worst {result.worst_dnl:+.3f} LSB at code {result.worst_dnl_code}, "
+                   f"transitions to 1/{round(1 / model.TRANSITION_RESOLUTION_LSB)} LSB", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
