@@ -22,7 +22,6 @@ CONVERSION_RESET_CLOCKS = 4
 TRAILING_CLOCKS = 2
 BIAS_CURRENT = 10e-6
 DEFAULT_SEED = 1
-RETRY_MAX_STEPS = (3e-9, 1e-9)
 VVP = ROOT / "build" / "rtl" / "adc_logic_cosim.vvp"
 
 
@@ -164,17 +163,6 @@ def main(argv=None):
     stop = clocks and RAMP + clocks * PERIOD
     deck = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop)
     returncode, text = spice.simulate(folder, deck, "ngspice.log")
-    retries = 0
-    # A run now and then stalls while the comparator regenerates, at a point set by
-    # the step history. Another maximum step passes it, so the run is repeated with
-    # 3 ns (about the same cost) and then 1 ns, and every log is kept.
-    for max_step in RETRY_MAX_STEPS:
-        if returncode == 0 or "Timestep too small" not in text:
-            break
-        retries += 1
-        deck = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
-                         max_step=max_step)
-        returncode, text = spice.simulate(folder, deck, f"ngspice_retry{retries}.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.check_log(folder, returncode, text, markers=())
     if args.slice:
@@ -200,7 +188,6 @@ def main(argv=None):
     print(f"code_time_us = {time * 1e6:.3f}")
     print(f"code_error_lsb = {code_error_lsb(code, vin_fraction, args.bits):.4f}")
     print(f"modulator_power_mw = {power * 1e3:.5f}")
-    print(f"timestep_retries = {retries}")
 
     if args.model:
         temperature = float(os.environ["SIGNOFF_TEMP"])
