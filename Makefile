@@ -4,7 +4,7 @@ SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.t
 RTL := rtl/adc_logic.sv rtl/conversion_control.sv rtl/decimator.sv
 PYTHON ?= python3
 
-.PHONY: all python rtl layout adc logic model flow slice crossings offset200 plots test clean
+.PHONY: all python rtl layout adc logic model flow slice reference crossings offset200 plots test clean
 
 all: python rtl adc
 
@@ -71,6 +71,14 @@ plots: python layout
 
 slice: python rtl layout
 	signoff sim $(MAIN_CONFIG) adc_slice --corner typical
+
+# the slice against a tight reference (reltol 1e-4, trtol 1, 1 ns step), for example
+# make reference CORNER=slow_cold VIN=0.9
+CORNER ?= typical
+VIN ?= 0.5
+reference: python rtl layout
+	signoff sim $(MAIN_CONFIG) adc_reference --corner $(CORNER) --at vin_fraction=$(VIN) \
+	    --out build/reference/$(CORNER)_$(VIN)
 
 # The drawn cells' configurations are light, so they run beside the main one.
 test: python rtl layout

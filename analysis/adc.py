@@ -22,6 +22,7 @@ CONVERSION_RESET_CLOCKS = 4
 TRAILING_CLOCKS = 2
 BIAS_CURRENT = 10e-6
 DEFAULT_SEED = 1
+RETRY_MAX_STEPS = (3e-9, 1e-9)
 VVP = ROOT / "build" / "rtl" / "adc_logic_cosim.vvp"
 
 
@@ -99,6 +100,22 @@ def read_log(text):
     return codes, values
 
 
+SLICE_COUNT_LINE = re.compile(
+    r"^(Accepted timepoints|Rejected timepoints|Transient timepoints|Transient iterations) = (\d+)\s*$")
+
+
+def slice_counts(text):
+    """Timepoints and Newton iterations from ngspice's rusage printout."""
+    counts = {}
+    for line in text.splitlines():
+        match = SLICE_COUNT_LINE.match(line.strip())
+        if match:
+            counts[match.group(1)] = int(match.group(2))
+    if len(counts) != 4 or counts["Transient timepoints"] == 0:
+        raise BenchError("rusage figures missing from the log")
+    return counts
+
+
 def first_code(codes, bits):
     if not codes:
         raise BenchError("no code_valid arrived")
@@ -138,6 +155,22 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
                              includes=[ROOT / "circuits" / "modulator.sp"])
 
 
+def simulate_with_retries(folder, deck):
+    """Runs deck(None), and after a stall deck(3 ns) and then deck(1 ns), keeping every log.
+
+    A run now and then stalls while the comparator regenerates, at a point set by the
+    step history, and another maximum step passes it. The 3 ns rerun costs about as
+    much as the first run."""
+    returncode, text = spice.simulate(folder, deck(None), "ngspice.log")
+    retries = 0
+    for max_step in RETRY_MAX_STEPS:
+        if returncode == 0 or "Timestep too small" not in text:
+            break
+        retries += 1
+        returncode, text = spice.simulate(folder, deck(max_step), f"ngspice_retry{retries}.log")
+    return returncode, text, retries
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--bits", type=int, choices=(8, 10), required=True)
@@ -161,8 +194,13 @@ def main(argv=None):
     if args.slice:
         clocks = 1 + RESET_CLOCKS + 1.25 + SYNCHRONISER_CLOCKS + CONVERSION_RESET_CLOCKS + args.slice
     stop = clocks and RAMP + clocks * PERIOD
-    deck = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop)
-    returncode, text = spice.simulate(folder, deck, "ngspice.log")
+
+    def deck(max_step):
+        text = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
+                         max_step=max_step)
+        return text.replace("\n.endc\n", "\nrusage all\n.endc\n") if args.slice else text
+
+    returncode, text, retries = simulate_with_retries(folder, deck)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.check_log(folder, returncode, text, markers=())
     if args.slice:
@@ -172,6 +210,11 @@ def main(argv=None):
         print(f"slice_clocks = {clocks:.2f}")
         print(f"slice_cpu_s = {cpu:.1f}")
         print(f"cpu_s_per_clock = {cpu / clocks:.3f}")
+        print(f"timestep_retries = {retries}")
+        counts = slice_counts(text)
+        print(f"accepted_per_clock = {counts['Accepted timepoints'] / clocks:.1f}")
+        print(f"rejected_per_clock = {counts['Rejected timepoints'] / clocks:.1f}")
+        print(f"iterations_per_timepoint = {counts['Transient iterations'] / counts['Transient timepoints']:.2f}")
         return 0
     spice.check_log(folder, returncode, text, markers=spice.STOP_MARKERS)
 
@@ -188,6 +231,7 @@ def main(argv=None):
     print(f"code_time_us = {time * 1e6:.3f}")
     print(f"code_error_lsb = {code_error_lsb(code, vin_fraction, args.bits):.4f}")
     print(f"modulator_power_mw = {power * 1e3:.5f}")
+    print(f"timestep_retries = {retries}")
 
     if args.model:
         temperature = float(os.environ["SIGNOFF_TEMP"])

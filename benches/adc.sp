@@ -50,12 +50,10 @@ xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_b
 .csparam max_step={max_step}
 
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run
-* time, so it is set back to 7. XSPICE also caps how far a code model's analog input
-* may move in one Newton iteration (0.1 V or 25%) and counts every capped iteration as
-* not converged. The bridge's input never feeds back into the matrix, so the cap only
-* stopped runs ("timestep too small ... cause unrecorded") when decision_buffered
-* swung in the iterations of a comparator decision. convstep and convabsstep lift it.
-.option xtrtol=7 reltol=1e-3 convstep=10 convabsstep=10
+* time, so it is set back to 7. Without a 4 ns maximum step, two runs in five
+* stopped with "timestep too small" in the up-shifters or the comparator. A few runs
+* still stop, and analysis/adc.py then reruns them with 3 ns and then 1 ns.
+.option xtrtol=7 reltol=1e-3
 
 .control
 save v(code_valid) i(vdda_mod) i(vddd_mod)

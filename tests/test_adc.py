@@ -105,3 +105,14 @@ def test_first_code_needs_a_code_of_the_right_length():
         adc.first_code([], 8)
     with pytest.raises(adc.BenchError):
         adc.first_code(codes, 10)
+
+
+def test_slice_counts_read_rusage_and_refuse_a_short_printout():
+    text = ("Transient iterations = 50603\nTransient timepoints = 13047\n"
+            "Accepted timepoints = 10161\nRejected timepoints = 2886\n")
+    counts = adc.slice_counts(text)
+    assert counts["Accepted timepoints"] == 10161
+    assert counts["Rejected timepoints"] == 2886
+    assert counts["Transient iterations"] == 50603
+    with pytest.raises(adc.BenchError):
+        adc.slice_counts("Accepted timepoints = 10161\n")
