@@ -14,6 +14,9 @@ REFERENCE_OPTIONS = ".option reltol=1e-4 xtrtol=1"
 REFERENCE_MAX_STEP = 1e-9
 THRESHOLD_MARGIN = 1e-4
 RESIDUE_TOLERANCE = 1e-4
+# The rising strobe kicks out by about 1 mV through the comparator, starting about
+# 2 ns ahead of its midpoint, so the residue is read 5 ns ahead of it.
+RESIDUE_LEAD = 5e-9
 # The first strobe falls 0.35 us after the supply ramp, with the integrator held in
 # reset and still slewing from the ramp, so strobes start counting a clock later.
 SETTLE_CLOCKS = 1.5
@@ -40,22 +43,34 @@ def rising_crossings(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def strobe_samples(time, strobe, bit, residue, vdd, period):
-    """Residue at each rising strobe edge, and the decision held half a clock later."""
+def strobe_samples(time, strobe, bit, residue, vdd, period, lead=RESIDUE_LEAD):
+    """Residue lead ahead of each rising strobe edge, and the decision held half a clock later."""
     edges = rising_crossings(time, strobe, vdd / 2)
-    edges = edges[edges + period / 2 <= time[-1]]
+    edges = edges[(edges + period / 2 <= time[-1]) & (edges - lead >= time[0])]
     if len(edges) == 0:
         raise CompareError("no strobe edge in the run")
-    residues = np.interp(edges, time, residue)
+    residues = np.interp(edges - lead, time, residue)
     decisions = np.interp(edges + period / 2, time, bit) > vdd / 2
     return edges, residues, decisions
+
+
+def trip_band(residues, decisions):
+    """Where the comparator's threshold can lie: between the largest residue decided 0
+    and the smallest decided 1 (in either order), or 0 V if every decision is alike."""
+    residues = np.asarray(residues, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.all() or not decisions.any():
+        return 0.0, 0.0
+    largest_zero = residues[~decisions].max()
+    smallest_one = residues[decisions].min()
+    return min(largest_zero, smallest_one), max(largest_zero, smallest_one)
 
 
 def compare(candidate, reference, margin=THRESHOLD_MARGIN):
     """Strobe by strobe, while both runs have counted the same number of ones.
 
-    A decision that differs where the reference sits within margin of the threshold is
-    allowed. It leaves the two integrators one DAC step apart until the next differing
+    A decision that differs where the reference sits within margin of the comparator's
+    threshold (of the band that the reference's own decisions leave for it) is allowed. It leaves the two integrators one DAC step apart until the next differing
     decision evens the counts, so those strobes are not compared."""
     candidate_residues, candidate_decisions = candidate
     reference_residues, reference_decisions = reference
@@ -65,6 +80,8 @@ def compare(candidate, reference, margin=THRESHOLD_MARGIN):
     reference_residues = np.asarray(reference_residues, dtype=float)
     if not (np.all(np.isfinite(candidate_residues)) and np.all(np.isfinite(reference_residues))):
         raise CompareError("residue is not a number")
+    low, high = trip_band(reference_residues, reference_decisions)
+    near = (reference_residues > low - margin) & (reference_residues < high + margin)
     result = {"strobes": len(reference_residues), "compared": 0, "near_threshold_flips": 0,
               "decision_mismatches": 0, "residue_difference_v": 0.0, "count_difference": 0}
     candidate_count = reference_count = 0
@@ -76,7 +93,7 @@ def compare(candidate, reference, margin=THRESHOLD_MARGIN):
             difference = abs(candidate_residues[index] - reference_residues[index])
             result["residue_difference_v"] = max(result["residue_difference_v"], difference)
             if candidate_bit != reference_bit:
-                if abs(reference_residues[index]) < margin:
+                if near[index]:
                     result["near_threshold_flips"] += 1
                 else:
                     result["decision_mismatches"] += 1
@@ -169,6 +186,8 @@ def main(argv=None):
         print(f"{name}_iterations = {counts['Transient iterations']}")
 
     result = compare(samples["candidate"], samples["reference"])
+    low, high = trip_band(*samples["reference"])
+    print(f"threshold_band_mv = {low * 1e3:.4f} {high * 1e3:.4f}")
     for key in ("strobes", "compared", "near_threshold_flips", "decision_mismatches",
                 "count_difference"):
         print(f"{key} = {result[key]}")

@@ -71,6 +71,40 @@ The slow_cold stall at 50% of supply, three attempts
    and prints timestep_retries with every run. A circuit change in the comparator
    to remove the stall was not found.
 
+NaN in the Newton solution at a comparator decision, three more attempts
+   Two stalls of the extracted sources were reproduced with copies of their decks cut
+   short: the typical slice at 2.054 us (7 s of CPU) and the 8-bit run at slow_cold
+   and 50% of supply at 16.042 us (75 s). Both lie 5.3 ns after a rising clock edge,
+   while one latch node falls at about 5 V/ns, strobe rises and phase1_b falls. The
+   last accepted steps are about 0.1 ns. ngspice then cuts the step by eight at each
+   failure down to its minimum (4e-20 s for a 4 ns maximum step) and fails at every
+   size, which a stiff edge alone would not do.
+
+   1. XSPICE caps how far a code model's analog input may move in one Newton
+      iteration and counts a capped iteration as not converged, without naming a
+      node. Lifting the cap (``convstep=10 convabsstep=10``) passed the typical
+      stall, and so did feeding the bench's adc_bridge a quiet node in place of
+      decision_buffered, with the step history unchanged up to the stall. The
+      slow_cold copy stalled at the same time with either change, so the bridge is
+      not the cause.
+   2. With ``set ngdebug`` ngspice reports at both points that the Newton solution
+      holds NaN, the first in node order being xmodulator.xclock.clock_b, which
+      sits a few microvolts above ground after the clock edge. A NaN fails the
+      convergence test without a trouble node, which fits "cause unrecorded", and
+      no smaller step recovers from it. The kit's PSP103 and r3_cmc sources hold no
+      $limit, so nothing bounds the Newton updates on the fast latch nodes.
+   3. The thin-oxide clock inverter that drives clock_b was swapped for hv devices.
+      The typical copy then ran through, but the slow_cold copy stalled earlier
+      (15.343 us) with NaN again first at clock_b, which is only the first internal
+      node of the modulator. Putting the comparator first in the modulator's
+      netlist also carried the typical copy through. Both changes only move the
+      step history.
+
+   The device evaluation that first returns NaN was not found, since this ngspice
+   build prints neither the Newton iterates nor the device that produced a NaN. The
+   rerun with a 3 ns and then a 1 ns maximum step stays. These attempts ran on the
+   sources of commits a24c156 (typical) and 28c437a (slow_cold, with the cap lifted).
+
 The comparator and the DAC had no wire loads
    Their internal nodes carried only device capacitance. Estimated wire loads of 1 to
    3 fF now sit on every internal node, and 15 fF on bit and bit_b, which run to the

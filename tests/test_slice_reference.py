@@ -37,10 +37,11 @@ def test_strobe_samples_take_the_rising_edge_and_the_held_bit():
     strobe = strobe_wave(time)
     residue = 1e3 * (time - 1e-6)
     bit = np.where(np.mod(time - 100e-9, 2 * PERIOD) < PERIOD, VDD, 0.0)
-    edges, residues, decisions = reference.strobe_samples(time, strobe, bit, residue, VDD, PERIOD)
+    edges, residues, decisions = reference.strobe_samples(time, strobe, bit, residue, VDD, PERIOD,
+                                                          lead=20e-9)
     expected = 100e-9 + PERIOD * np.arange(len(edges))
     assert edges == pytest.approx(expected, abs=2e-11)
-    assert residues == pytest.approx(1e3 * (expected - 1e-6), abs=2e-8)
+    assert residues == pytest.approx(1e3 * (expected - 20e-9 - 1e-6), abs=2e-8)
     assert list(decisions[:4]) == [True, False, True, False]
 
 
@@ -63,6 +64,24 @@ def test_compare_allows_a_flip_near_the_threshold_and_skips_the_step_it_leaves()
     assert result["decision_mismatches"] == 0
     assert result["count_difference"] == 0
     assert result["residue_difference_v"] == pytest.approx(5e-5)
+
+
+def test_trip_band_lies_between_the_decisions_in_either_order():
+    assert reference.trip_band([-1e-3, 1e-4, 3e-4, 2e-3], [False, False, True, True]) == \
+        pytest.approx((1e-4, 3e-4))
+    assert reference.trip_band([-1e-3, 3e-4, 1e-4, 2e-3], [False, False, True, True]) == \
+        pytest.approx((1e-4, 3e-4))
+    assert reference.trip_band([1e-3, 2e-3], [True, True]) == (0.0, 0.0)
+
+
+def test_compare_allows_a_flip_inside_the_threshold_band_only():
+    # Decided 0 at 0.1 mV and 1 at 0.36 mV, so 0.3 mV is near the threshold and 0.8 mV is not.
+    reference_run = ([1e-4, 3.6e-4, 3e-4, -0.5, 8e-4], [False, True, True, False, True])
+    near = ([1e-4, 3.6e-4, 3e-4, 0.41, 8e-4], [False, True, False, True, True])
+    far = ([1e-4, 3.6e-4, 3e-4, -0.5, 8e-4], [False, True, True, False, False])
+    assert reference.compare(near, reference_run)["near_threshold_flips"] == 1
+    assert reference.compare(near, reference_run)["decision_mismatches"] == 0
+    assert reference.compare(far, reference_run)["decision_mismatches"] == 1
 
 
 def test_compare_counts_a_flip_away_from_the_threshold():
