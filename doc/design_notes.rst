@@ -91,8 +91,13 @@ NaN in the Newton solution at a comparator decision, three more attempts
       holds NaN, the first in node order being xmodulator.xclock.clock_b, which
       sits a few microvolts above ground after the clock edge. A NaN fails the
       convergence test without a trouble node, which fits "cause unrecorded", and
-      no smaller step recovers from it. The kit's PSP103 and r3_cmc sources hold no
-      $limit, so nothing bounds the Newton updates on the fast latch nodes.
+      no smaller step recovers from it. With itl4=100 the typical copy followed the
+      same steps and reached NaN at the same point, so the iteration diverges and
+      does not merely run out of iterations. Switching off PSP103's induced gate
+      noise (swign=0 on every model card, in a scratch copy of the kit's models)
+      also left the steps and the NaN unchanged, so the model's noise node is not
+      the source. The kit's PSP103 and r3_cmc sources hold no $limit, so nothing
+      bounds the Newton updates on the fast latch nodes.
    3. The thin-oxide clock inverter that drives clock_b was swapped for hv devices.
       The typical copy then ran through, but the slow_cold copy stalled earlier
       (15.343 us) with NaN again first at clock_b, which is only the first internal
