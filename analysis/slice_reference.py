@@ -11,6 +11,11 @@ import numpy as np
 from analysis import adc, spice
 
 REFERENCE_OPTIONS = ".option reltol=1e-4 xtrtol=1"
+# The reference keeps the earlier bench's 1 ns pulse clock, so a change to the
+# clock's shape is checked along with the step and the tolerances.
+REFERENCE_CLOCK = ("vclock clock_source 0 pulse(0 {vdd_logic} {ramp + period} 1n 1n "
+                   "{period/2 - 1n} {period})")
+CLOCK_ELEMENT = re.compile(r"^[vb]clock clock_source 0 .*(\n\+.*)*", re.MULTILINE)
 REFERENCE_MAX_STEP = 1e-9
 THRESHOLD_MARGIN = 1e-4
 RESIDUE_TOLERANCE = 1e-4
@@ -134,6 +139,13 @@ def probed(deck, extra=()):
     return text
 
 
+def with_reference_clock(deck):
+    text, count = CLOCK_ELEMENT.subn(REFERENCE_CLOCK, deck)
+    if count != 1:
+        raise CompareError(f"found {count} clock sources in the bench deck")
+    return text
+
+
 def run_one(folder, deck, retry):
     """The candidate is rerun after a stall as the bench reruns it, the reference never."""
     if retry:
@@ -168,9 +180,11 @@ def main(argv=None):
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
 
-        def deck(retry_step, run_folder=run_folder, max_step=max_step, extra=extra):
+        def deck(retry_step, run_folder=run_folder, max_step=max_step, extra=extra, name=name):
             text = adc.write_run(run_folder, 8, vin_fraction, vdd, vdd_logic, seed, stop=stop,
                                  max_step=retry_step or max_step)
+            if name == "reference":
+                text = with_reference_clock(text)
             return probed(text, extra)
 
         results[name] = run_one(run_folder, deck, retry=(name == "candidate"))

@@ -125,3 +125,15 @@ def test_probed_deck_saves_writes_and_puts_extra_lines_last():
     assert lines[-2:] == [".option reltol=1e-4", ".end"]
     with pytest.raises(reference.CompareError):
         reference.probed("title\n.end\n")
+
+
+def test_reference_clock_replaces_either_clock_source_once():
+    rounded = ("title\nbclock clock_source 0 v = time < 1u ? 0 :\n+ tanh(time)\n"
+               "xbuffer clock clock_source vdd 0 buf\n.end\n")
+    text = reference.with_reference_clock(rounded)
+    assert "vclock clock_source 0 pulse(0 {vdd_logic}" in text
+    assert "tanh" not in text and "xbuffer clock clock_source" in text
+    pulse = "title\nvclock clock_source 0 pulse(0 1 0 1n 1n 1u 2u)\n.end\n"
+    assert "{period/2 - 1n}" in reference.with_reference_clock(pulse)
+    with pytest.raises(reference.CompareError):
+        reference.with_reference_clock("title\n.end\n")
