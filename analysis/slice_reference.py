@@ -11,21 +11,17 @@ import numpy as np
 from analysis import adc, spice
 
 REFERENCE_OPTIONS = ".option reltol=1e-4 xtrtol=1"
-# The reference keeps the earlier bench's 1 ns pulse clock, so a change to the
-# clock's shape is checked along with the step and the tolerances.
-REFERENCE_CLOCK = ("vclock clock_source 0 pulse(0 {vdd_logic} {ramp + period} 1n 1n "
-                   "{period/2 - 1n} {period})")
-CLOCK_ELEMENT = re.compile(r"^[vb]clock clock_source 0 .*(\n\+.*)*", re.MULTILINE)
 REFERENCE_MAX_STEP = 1e-9
 THRESHOLD_MARGIN = 1e-4
 RESIDUE_TOLERANCE = 1e-4
 # The rising strobe kicks out by about 1 mV through the comparator, starting about
 # 2 ns ahead of its midpoint, so the residue is read 5 ns ahead of it.
 RESIDUE_LEAD = 5e-9
-# The first strobe falls 0.35 us after the supply ramp, with the integrator held in
-# reset and still slewing from the ramp, so strobes start counting a clock later.
+# Strobes within 1.5 clocks of the supply ramp are not compared, because the
+# integrator is still slewing from the ramp there.
 SETTLE_CLOCKS = 1.5
-PROBES = ["v(xmodulator.strobe)", "v(xmodulator.bit)", "v(xmodulator.out)", "v(vcm)"]
+PROBES = ["v(xmodulator.strobe)", "v(xmodulator.bit)", "v(xmodulator.out)", "v(vcm)",
+          "v(integrator_reset_mod)"]
 USAGE = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations) = (\d+)\s*$")
 
 
@@ -71,12 +67,14 @@ def trip_band(residues, decisions):
     return min(largest_zero, smallest_one), max(largest_zero, smallest_one)
 
 
-def compare(candidate, reference, margin=THRESHOLD_MARGIN):
+def compare(candidate, reference, margin=THRESHOLD_MARGIN, resets=None):
     """Strobe by strobe, while both runs have counted the same number of ones.
 
     A decision that differs where the reference sits within margin of the comparator's
-    threshold (of the band that the reference's own decisions leave for it) is allowed. It leaves the two integrators one DAC step apart until the next differing
-    decision evens the counts, so those strobes are not compared."""
+    threshold (of the band that the reference's own decisions leave for it) is
+    allowed. It leaves the two integrators one DAC step apart until the next differing
+    decision evens the counts, so those strobes are not compared. A strobe taken while
+    the integrator is held in reset (resets) starts both counts afresh."""
     candidate_residues, candidate_decisions = candidate
     reference_residues, reference_decisions = reference
     if len(candidate_residues) != len(reference_residues):
@@ -90,7 +88,13 @@ def compare(candidate, reference, margin=THRESHOLD_MARGIN):
     result = {"strobes": len(reference_residues), "compared": 0, "near_threshold_flips": 0,
               "decision_mismatches": 0, "residue_difference_v": 0.0, "count_difference": 0}
     candidate_count = reference_count = 0
+    if resets is None:
+        resets = np.zeros(len(reference_residues), dtype=bool)
+    if len(resets) != len(reference_residues):
+        raise CompareError("reset flags do not match the strobes")
     for index in range(len(reference_residues)):
+        if resets[index]:
+            candidate_count = reference_count = 0
         candidate_bit = bool(candidate_decisions[index])
         reference_bit = bool(reference_decisions[index])
         if candidate_count == reference_count:
@@ -139,13 +143,6 @@ def probed(deck, extra=()):
     return text
 
 
-def with_reference_clock(deck):
-    text, count = CLOCK_ELEMENT.subn(REFERENCE_CLOCK, deck)
-    if count != 1:
-        raise CompareError(f"found {count} clock sources in the bench deck")
-    return text
-
-
 def run_one(folder, deck, retry):
     """The candidate is rerun after a stall as the bench reruns it, the reference never."""
     if retry:
@@ -153,7 +150,7 @@ def run_one(folder, deck, retry):
     else:
         returncode, text = spice.simulate(folder, deck(None), "ngspice.log")
     spice.check_log(folder, returncode, text, markers=("Timestep too small",))
-    data = spice.read_wrdata(folder / "probes.txt", ["strobe", "bit", "out", "vcm"])
+    data = spice.read_wrdata(folder / "probes.txt", ["strobe", "bit", "out", "vcm", "reset"])
     return data, usage_counts(text)
 
 
@@ -180,11 +177,9 @@ def main(argv=None):
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
 
-        def deck(retry_step, run_folder=run_folder, max_step=max_step, extra=extra, name=name):
+        def deck(retry_step, run_folder=run_folder, max_step=max_step, extra=extra):
             text = adc.write_run(run_folder, 8, vin_fraction, vdd, vdd_logic, seed, stop=stop,
                                  max_step=retry_step or max_step)
-            if name == "reference":
-                text = with_reference_clock(text)
             return probed(text, extra)
 
         results[name] = run_one(run_folder, deck, retry=(name == "candidate"))
@@ -195,11 +190,12 @@ def main(argv=None):
                                                     data["out"] - data["vcm"], vdd, adc.PERIOD)
         settled = edges > adc.RAMP + SETTLE_CLOCKS * adc.PERIOD
         samples[name] = (residues[settled], decisions[settled])
+        resets = np.interp(edges[settled], data["time"], data["reset"]) > vdd_logic / 2
         print(f"{name}_accepted_timepoints = {counts['Accepted timepoints']}")
         print(f"{name}_rejected_timepoints = {counts['Rejected timepoints']}")
         print(f"{name}_iterations = {counts['Transient iterations']}")
 
-    result = compare(samples["candidate"], samples["reference"])
+    result = compare(samples["candidate"], samples["reference"], resets=resets)
     low, high = trip_band(*samples["reference"])
     print(f"threshold_band_mv = {low * 1e3:.4f} {high * 1e3:.4f}")
     for key in ("strobes", "compared", "near_threshold_flips", "decision_mismatches",

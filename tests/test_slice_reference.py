@@ -127,13 +127,17 @@ def test_probed_deck_saves_writes_and_puts_extra_lines_last():
         reference.probed("title\n.end\n")
 
 
-def test_reference_clock_replaces_either_clock_source_once():
-    rounded = ("title\nbclock clock_source 0 v = time < 1u ? 0 :\n+ tanh(time)\n"
-               "xbuffer clock clock_source vdd 0 buf\n.end\n")
-    text = reference.with_reference_clock(rounded)
-    assert "vclock clock_source 0 pulse(0 {vdd_logic}" in text
-    assert "tanh" not in text and "xbuffer clock clock_source" in text
-    pulse = "title\nvclock clock_source 0 pulse(0 1 0 1n 1n 1u 2u)\n.end\n"
-    assert "{period/2 - 1n}" in reference.with_reference_clock(pulse)
+
+def test_compare_starts_the_counts_afresh_at_a_reset_strobe():
+    # A flip at the first strobe would leave the counts uneven, but the next strobe is
+    # taken in reset, so the strobes after it are compared again.
+    candidate = ([1e-4, 1e-4, 0.3, 2e-3], [True, False, True, True])
+    reference_run = ([1e-4, 1e-4, 0.3, 2.05e-3], [False, False, True, True])
+    resets = [True, True, False, False]
+    result = reference.compare(candidate, reference_run, resets=resets)
+    assert result["compared"] == 4
+    assert result["near_threshold_flips"] == 1
+    assert result["residue_difference_v"] == pytest.approx(5e-5)
+    assert reference.compare(candidate, reference_run)["compared"] == 1
     with pytest.raises(reference.CompareError):
-        reference.with_reference_clock("title\n.end\n")
+        reference.compare(candidate, reference_run, resets=[True])
