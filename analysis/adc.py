@@ -22,7 +22,7 @@ CONVERSION_RESET_CLOCKS = 4
 TRAILING_CLOCKS = 2
 BIAS_CURRENT = 10e-6
 DEFAULT_SEED = 1
-RETRY_MAX_STEPS = (2e-9, 1e-9)
+RETRY_MAX_STEPS = (3e-9, 1e-9)
 VVP = ROOT / "build" / "rtl" / "adc_logic_cosim.vvp"
 
 
@@ -156,7 +156,7 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
 
 
 def simulate_with_retries(folder, deck):
-    """Runs deck(None), and after a stall deck(2 ns) and then deck(1 ns), keeping every log.
+    """Runs deck(None), and after a stall deck(3 ns) and then deck(1 ns), keeping every log.
 
     A run now and then stalls while the comparator regenerates, at a point set by the
     step history, and another maximum step passes it."""

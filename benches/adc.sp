@@ -2,7 +2,7 @@ Vasil-count whole ADC on transistors with the logic in d_cosim
 
 * Defaults for a hand run. analysis/adc.py writes sensor.inc and the run's own values.
 .param vdd=3.3 vdd_logic=1.2 vin_fraction=0.5 long=0
-.param period=349.7n ramp=1u reset_clocks=8 conversion_clocks=260 stop_time=97u max_step=3n
+.param period=349.7n ramp=1u reset_clocks=8 conversion_clocks=260 stop_time=97u max_step=4n
 
 xmodulator vin vcm ibias clock_mod integrator_reset_mod decision vdda_mod vddd_mod 0 modulator
 
@@ -27,11 +27,8 @@ rsensor sensor_open vin 2k
 
 * Clock and reset
 * The clock starts once the supplies are up, and reset_n rises a quarter period
-* after a rising edge, away from both clock edges. The clock's edges are rounded
-* (about 1.1 ns from 10 to 90%, rising edge centred 0.5 ns after ramp + period),
-* because a pulse's four corners a clock are breakpoints that forced steps of 5 to 11 ps.
-bclock clock_source 0 v = time < ramp + 0.75*period ? 0 :
-+ vdd_logic/2*(1 - tanh(111*cos(2*pi*(time - ramp - period - 0.5n)/period + pi/2)))
+* after a rising edge, away from both clock edges.
+vclock clock_source 0 pulse(0 {vdd_logic} {ramp + period} 1n 1n {period/2 - 1n} {period})
 xclock_buffer clock_mod clock_source vddd_bench 0 sg13g2_buf_1
 vreset_n reset_n_source 0 pwl(0 0 {ramp + (reset_clocks + 1.25)*period} 0
 + {ramp + (reset_clocks + 1.25)*period + 1n} {vdd_logic})
@@ -53,9 +50,9 @@ xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_b
 .csparam max_step={max_step}
 
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run
-* time, so it is set back to 7. Without a 3 or 4 ns maximum step, two runs in five
+* time, so it is set back to 7. Without a 4 ns maximum step, two runs in five
 * stopped with "timestep too small" in the up-shifters or the comparator. A few runs
-* still stop, and analysis/adc.py then reruns them with 2 ns and then 1 ns.
+* still stop, and analysis/adc.py then reruns them with 3 ns and then 1 ns.
 .option xtrtol=7 reltol=1e-3
 
 .control
