@@ -568,10 +568,11 @@ Limits of this release
   input clamp, so its ramps run past both rails.
 - A few whole-ADC runs stall with "timestep too small" while the comparator
   regenerates, and the ADC command reruns them with a 3 ns and then a 1 ns maximum
-  step. The Newton solution holds NaN at the stall, but the device evaluation that
-  produces it was not found in six recorded attempts (Design notes, "The slow_cold
-  stall at 50% of supply, three attempts" and "NaN in the Newton solution at a
-  comparator decision, three more attempts").
+  step. The Newton iteration diverges in the latch, where ngspice bounds no update
+  of the PSP103 devices, until a device returns NaN. A fix was not made in six
+  recorded attempts (Design notes, "The slow_cold stall at 50% of supply, three
+  attempts" and "NaN in the Newton solution at a comparator decision, three more
+  attempts").
 - CI takes about an hour on 8 cores, against the aim of 30 minutes
   (doc/timing.rst).
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),

@@ -88,27 +88,34 @@ NaN in the Newton solution at a comparator decision, three more attempts
       slow_cold copy stalled at the same time with either change, so the bridge is
       not the cause.
    2. With ``set ngdebug`` ngspice reports at both points that the Newton solution
-      holds NaN, the first in node order being xmodulator.xclock.clock_b, which
-      sits a few microvolts above ground after the clock edge. A NaN fails the
-      convergence test without a trouble node, which fits "cause unrecorded", and
-      no smaller step recovers from it. With itl4=100 the typical copy followed the
-      same steps and reached NaN at the same point, so the iteration diverges and
-      does not merely run out of iterations. Switching off PSP103's induced gate
-      noise (swign=0 on every model card, in a scratch copy of the kit's models)
-      also left the steps and the NaN unchanged, so the model's noise node is not
-      the source. The kit's PSP103 and r3_cmc sources hold no $limit, so nothing
-      bounds the Newton updates on the fast latch nodes.
-   3. The thin-oxide clock inverter that drives clock_b was swapped for hv devices.
-      The typical copy then ran through, but the slow_cold copy stalled earlier
-      (15.343 us) with NaN again first at clock_b, which is only the first internal
-      node of the modulator. Putting the comparator first in the modulator's
-      netlist also carried the typical copy through. Both changes only move the
-      step history.
+      holds NaN. A NaN fails the convergence test without a trouble node, which
+      fits "cause unrecorded", and no smaller step recovered from it. With
+      itl4=100, and with PSP103's induced gate noise switched off (swign=0 on every
+      model card, in a scratch copy of the kit's models), the typical copy took the
+      same steps and reached NaN at the same point. Swapping the thin-oxide clock
+      inverter for hv devices, or putting the comparator first in the modulator's
+      netlist, carried the typical copy through but only by moving its steps, and
+      the slow_cold copy with the hv inverter stalled at 15.343 us instead.
+   3. tools/osdi_nan_probe.c, preloaded into ngspice, wraps PSP103's evaluation
+      and prints every instance that returns a NaN residual and every terminal
+      iterate beyond 20 V. In the typical copy the first Newton iterate of the
+      failing step put the comparator's set and clear at +28 V and -129 V, and
+      the iterates after it grew to 1e4 V on the latch and buffer devices' internal
+      bulk nodes. At the last one drain_p stood at -8.1e5 V and strobe at
+      -7.4e5 V, and xp_reset_drain_p returned a NaN residual, after which the whole
+      solution was NaN. Iterates of up to about 150 V also occur in decisions that
+      do converge, for example at 1.705 us. The slow_cold copy failed the same
+      way: set at -473 V in the first iterate, and a NaN from xp_reset_drain_p with
+      drain_p at -1.3e7 V.
 
-   The device evaluation that first returns NaN was not found, since this ngspice
-   build prints neither the Newton iterates nor the device that produced a NaN. The
-   rerun with a 3 ns and then a 1 ns maximum step stays. These attempts ran on the
-   sources of commits a24c156 (typical) and 28c437a (slow_cold, with the cap lifted).
+   So the stall is a Newton iteration that diverges in the regenerating
+   comparator. The kit's PSP103 and r3_cmc sources hold no $limit, so ngspice
+   bounds none of their Newton updates, and once PSP103 returns NaN no smaller step
+   recovers. A fix needs either a bound on those updates (in the model or the
+   simulator) or a latch whose regeneration the step control resolves before
+   Newton runs away. Neither was made in this round, so the rerun with a 3 ns and
+   then a 1 ns maximum step stays. These attempts ran on the sources of commits
+   a24c156 (typical) and 28c437a (slow_cold, with the cap of attempt 1 lifted).
 
 The comparator and the DAC had no wire loads
    Their internal nodes carried only device capacitance. Estimated wire loads of 1 to

@@ -3,106 +3,341 @@ Simulation time
 
 The whole-ADC deck holds about 200 PSP103 devices, the logic in d_cosim and the
 bench's standard cells. `make slice` runs it for 36.25 clocks at the typical corner
-(supply ramp, reset, synchroniser and 20 counting clocks) and prints the CPU time.
+(supply ramp, reset, synchroniser and 20 counting clocks) and prints the CPU time of
+the whole command, the reruns, and from ngspice's ``rusage all`` the accepted and
+rejected timepoints a clock and the Newton iterations a timepoint. After a rerun the
+counts are those of the last run, while the CPU time covers every run.
 
-.. list-table:: make slice, typical corner, schematic
+Cost of a clock
+---------------
+
+Each row is one ``signoff sim signoff/vasil_count.toml adc_slice --corner typical``
+on the extracted OTA and integrator unless it says schematic. The first two rows use
+the bench of commit 7244967, whose deck is that of a24c156, and the third uses the
+rounded clock of commit 916ee9f, which was tried and dropped (see below).
+
+.. list-table:: make slice, typical corner
    :header-rows: 1
 
-   * - Clocks
-     - CPU time (s)
-     - CPU seconds a clock
-   * - 36.25
-     - 41.7
-     - 1.15
+   * - Bench
+     - CPU s
+     - CPU s a clock
+     - Reruns
+     - Accepted a clock
+     - Rejected a clock
+     - Iterations a timepoint
+   * - 1 ns pulse clock, 4 ns step, extracted
+     - 53.1
+     - 1.46
+     - 1 (stall at 2.054 us, counts of the 3 ns rerun)
+     - 309.4
+     - 81.6
+     - 3.77
+   * - 1 ns pulse clock, 4 ns step, schematic
+     - 42.1
+     - 1.16
+     - 0
+     - 284.4
+     - 81.0
+     - 3.95
+   * - Rounded clock, 3 ns step, extracted
+     - 41.2
+     - 1.14
+     - 0
+     - 258.9
+     - 71.3
+     - 4.01
 
-The figure includes about 6 s of loading the kit's models, so a long run costs
-slightly less a clock. It was measured on a quiet machine after the deck's options
-were settled (xtrtol=7, reltol=1e-3, 4 ns maximum step).
+The same decks were also timed as whole ngspice processes, each run being the
+deck of the slice run above started from its own folder. The bench is timed as its
+command ran it: the 4 ns run up to its stall and then the 3 ns rerun.
+The two commands ran in turn, three times each. "Alone" means no other job of
+ours was running (two jobs of other users were, load average about 2.5), and
+"loaded" means three more whole-ADC runs of ours ran beside it.
 
-.. list-table:: Runs that follow from it
+.. list-table:: Whole-process CPU seconds of the typical slice (minimum, median)
+   :header-rows: 1
+
+   * - Machine
+     - Bench, 1 ns pulse clock
+     - Rounded clock, 3 ns step
+     - Rounded over bench, median of the pairwise ratios (range)
+   * - Alone
+     - 52.4, 52.9
+     - 41.3, 45.4
+     - 0.87 (0.78 to 0.90)
+   * - Loaded
+     - 53.8, 58.0
+     - 44.5, 47.0
+     - 0.83 (0.80 to 0.85)
+
+ngspice's own accounting of the bench's 3 ns run gives 59.1 s of transient
+analysis, of which 51.2 s (87%) went to loading the devices and 5.8 s to
+factoring and solving the matrix. The time is in the device evaluations, and so
+in the number of timepoints.
+
+The extraction does not add timepoints. On the sources of commit 7244967 with a
+4 ns step, the schematic slice accepted 284 timepoints a clock, and the extracted
+one 275 (input at 10% of supply, the candidate of the reference check below) and
+280 (at 50%, commit 28c437a, whose deck differs only by an XSPICE option). An
+earlier measurement at commit 91b52c0 found nearly twice as many on the
+extraction (10,309 against 19,608 accepted timepoints for the slice) on a loaded
+machine. That figure no longer holds for the current extraction. Each timepoint
+costs more on the extraction, though (1.42 against 1.16 CPU seconds a clock at a
+4 ns step), because it holds 238 MOS devices with the layout's dummies against 168
+on the schematic, and 320 capacitors against 29.
+
+The clock's edges
+-----------------
+
+In the slice at typical and 10% of supply (the bench's run in the reference check
+below), 82 of the 272 accepted timepoints a clock fall in the 10 ns after the
+rising clock edge and 81 in the 10 ns after the falling one, where the clock
+generator's chain and then the comparator switch. The bench's clock source was a
+pulse with 1 ns edges, and each of its four corners a clock is a breakpoint. The
+smallest steps of the run (5.5 ps) follow the corners that end each edge. The sg13g2_buf_1 behind the source
+makes the edge that the modulator sees, so the source's own edge can be slower and
+smooth. Three sources were tried on the typical slice, each deck run on its own
+with ngspice.
+
+.. list-table:: Clock source candidates, typical slice (runs of 25 December 2026)
+   :header-rows: 1
+
+   * - Source
+     - Maximum step
+     - Accepted
+     - Rejected
+     - Iterations
+     - Result
+   * - Pulse, 1 ns edges (the bench)
+     - 3 ns
+     - 11,216
+     - 2,959
+     - 53,497
+     - runs through
+   * - Pulse, 3 ns edges
+     - 3 ns
+     - 11,137
+     - 3,010
+     - 56,097
+     - no gain (CPU ratio 0.99, 0.93 to 1.25, loaded)
+   * - Rounded, tanh of a cosine, 1.1 ns from 10 to 90%
+     - 3 ns
+     - 9,385
+     - 2,585
+     - 47,972
+     - 16% fewer accepted timepoints
+   * - Rounded, as above
+     - 4 ns
+     -
+     -
+     -
+     - stalled at 1.704 us
+
+A pulse with slower edges keeps its corners, so it saves nothing. The rounded
+source is a B-source, vdd_logic/2 (1 - tanh(111 cos(phase))), which is flat to
+within 1e-90 V at its start, has no breakpoint, and centres its edges where the
+pulse had them (0.5 ns after each pulse start). With a 4 ns maximum step it stalled
+in the one slice tried, so it was tried with a 3 ns step (commit 916ee9f), which
+gave the whole-process figures above.
+
+It failed the reference check below. Against a tight run of the same rounded
+bench, the integrator output drifted by 0.03 mV a clock, always low, and was 0.63 mV
+off after 20 counting clocks at typical and 10% of supply (0.62 mV at 50%, where two
+decisions away from the threshold also differed). The pulse's corners are
+breakpoints that make ngspice resolve every clock edge, and without them the loose
+transient tolerances (reltol 1e-3, xtrtol 7) step across the edges. The bench
+therefore keeps the 1 ns pulse. Its corner steps cost about 16% of the timepoints,
+and they buy the accuracy that the reference check asks for.
+
+.. list-table:: The rounded clock against its tight reference (make reference at commit a215917)
+   :header-rows: 1
+
+   * - Corner, input
+     - Decisions differing away from the threshold
+     - Largest residue difference
+   * - typical, 10%
+     - 0
+     - 0.63 mV
+   * - typical, 50%
+     - 2
+     - 0.62 mV
+   * - slow_cold, 50%
+     - 7
+     - a DAC step
+
+Against a tight reference
+-------------------------
+
+`make reference CORNER=... VIN=...` runs the slice as the bench has it and again
+with reltol 1e-4, xtrtol 1 and a 1 ns maximum step, and compares them strobe by
+strobe. It reads out minus vcm 5 ns ahead of each
+rising strobe, because the strobe kicks out by about 1 mV through the comparator,
+and the decision half a clock after the strobe. Strobes in the first 1.5 clocks
+after the supply ramp are left out, since the integrator is still slewing from
+the ramp. A decision may differ only where the reference's residue lies within
+0.1 mV of the comparator's threshold. The threshold is known only to lie in the
+band between the largest residue that the reference decided 0 and the smallest
+that it decided 1, so the check takes that band widened by 0.1 mV. Such a flip
+leaves the two integrators a DAC step apart until the counts are even again, and
+those strobes are not compared. A strobe taken while the integrator is held in
+reset starts both counts afresh. The residues of every other strobe must agree
+within 0.1 mV.
+
+.. list-table:: The bench against its tight reference (make reference at commit 5efb8a1, extracted)
+   :header-rows: 1
+
+   * - Corner, input
+     - Reruns of the bench's slice
+     - Decisions differing (inside the threshold band, away from it)
+     - Largest residue difference
+   * - typical, 10%
+     - 0
+     - 0, 0
+     - 0.034 mV
+   * - typical, 50%
+     - 1 (stall at 2.054 us, 3 ns rerun)
+     - 1, 0
+     - 0.043 mV
+   * - typical, 90%
+     - 0
+     - 0, 0
+     - 0.064 mV
+   * - slow_cold, 10%
+     - 0
+     - 1, 0
+     - 0.117 mV
+   * - slow_cold, 50%
+     - 0
+     - 1, 0
+     - 0.065 mV
+   * - slow_cold, 90%
+     - 0
+     - 0, 0
+     - 0.092 mV
+
+Every decision of the bench matches the reference apart from one decision per
+run at 50% (and at slow_cold and 10%) that both runs made on the same residue
+inside the threshold band. The residues agree within 0.1 mV except at slow_cold
+and 10%, where they part by up to 0.117 mV after 20 counting clocks. That is the
+bench as it stands, so the present tolerances sit at the edge of this check, and
+a faster setting has no margin to spend. The reference runs took about three times
+the bench's timepoints (29,600 to 29,950 accepted for the slice).
+
+Stalls and reruns
+-----------------
+
+A few runs still stop with "timestep too small" while the comparator regenerates.
+There the Newton iteration diverges in the latch until a PSP103 device returns NaN,
+and no smaller step recovers (Design notes, "NaN in the Newton solution at a
+comparator decision, three more attempts"). The ADC command reruns such a run from the start
+with a 3 ns and then a 1 ns maximum step, keeps every log and prints
+timestep_retries.
+
+On the bench as it stands (commit 5efb8a1), ``signoff sim signoff/vasil_count.toml
+adc8 --corner slow_cold --at vin_fraction=0.5`` stalled at 16.042 us with the 4 ns
+step and at 62.902 us with the 3 ns step, and ran through with the 1 ns step to
+code 128 (ideal 128, the model 128) in 912 s of wall time, with up to three other
+whole-ADC runs of ours beside it. That is the run which CI has retried twice, and
+the two reruns took 13.1 of its 15.2 minutes.
+
+CPU budget of CI
+----------------
+
+The estimate takes 1.42 CPU seconds a clock for every whole-ADC run at every
+corner. That is a typical slice at a 4 ns step that ran without a stall (51.3 s for
+36.25 clocks, ngspice alone with the loading of the models, on the deck of commit
+28c437a, which differs from the bench only by the XSPICE option of the first
+attempt in the design notes). The rerun counts are those of the CI of commit
+be8122f.
+
+.. list-table:: CPU minutes of CI, estimated
    :header-rows: 1
 
    * - Run
+     - Count
      - Clocks
-     - Measured wall time
-   * - adc8, one input
-     - 278
-     - 6 to 7 min with 12 runs sharing 8 cores
-   * - adc10, one input
+     - CPU minutes each
+     - CPU minutes in all
+   * - adc10
+     - 3
      - 1046
-     - 23 min with 12 runs sharing 8 cores
-
-The [[bench]] entries allow 15 and 50 minutes, about twice these. The 10-bit rows
-run first in signoff, so they set the length of CI. The whole `.ci/run` on a clean
-clone of commit ed9263c took 1408 s on 8 cores, nearly all of it in signoff's spec
-check.
-
-On the extracted cells
-----------------------
-
-Once the OTA and the integrator are drawn, every whole-ADC run simulates their
-extraction. The same 20-clock slice was run twice on a loaded machine (about eight
-jobs on 8 cores), once on the extraction and once with ``--schematic``, with
-``rusage all`` added to a copy of each deck. Both ran with ``signoff sim`` on the
-circuits and layouts of commit 91b52c0, before its retry change in analysis/adc.py.
-
-.. list-table:: 36.25-clock slice at typical, same machine load
-   :header-rows: 1
-
-   * - Netlist
-     - Accepted timepoints
-     - Rejected timepoints
-     - CPU seconds a clock
-   * - Schematic, no wire loads
-     - 10,309
-     - 2,938
-     - 1.81
-   * - OTA and integrator extracted
-     - 19,608
-     - 2,802
-     - 3.31
-
-The extraction nearly doubles the accepted timepoints, and each point costs about
-the same. The time-outs are 40 minutes for an adc8 run and 100 minutes for an
-adc10 run. The whole ``.ci/run`` on a clean clone of commit 91b52c0 took 3324 s on
-8 cores, against the aim of 30 minutes. The three adc10 runs set it, at about 50
-minutes each, and the drawn cells' configurations finished beside the main one in
-its first 6 minutes.
-
-The model and the flow
-----------------------
-
-The third stage adds these runs to signoff's spec and fault checks. Each figure is
-the wall time of one run under signoff sim on the sources of commit 6374910, with
-five to seven jobs sharing the machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Count in CI
-     - Wall time of one
-   * - adc8, with the block simulations and the model after the transistors
-     - 14 (12 at the corners, 2 at the scale ends)
-     - about 15 min, of which about 2 min are the block simulations
-   * - model (blocks 2 min, 8-bit ramp 1 min, 10-bit ramp 7 min, sine 1 min)
-     - 2 (the row and the fault that aims at model_inl)
-     - about 11 min
-   * - flow, on two cores
+     - 24.8
+     - 74
+   * - adc8 on transistors
+     - 14
+     - 278
+     - 6.6
+     - 92
+   * - adc8 block simulations and model
+     - 14
+     -
+     - about 2
+     - 28
+   * - Reruns (adc10 at 50% once, adc8 at slow_cold and 50% twice)
+     - 3
+     -
+     -
+     - 38
+   * - model
+     - 2
+     -
+     - about 10
+     - 20
+   * - flow
      - 1
-     - about 2.5 min
+     -
+     - about 3
+     - 3
+   * - Sum, without the block benches
+     -
+     -
+     -
+     - 255
 
-The three adc10 runs stay the longest at about 50 minutes each, and the 14 adc8
-runs add about 210 CPU minutes on the four or five job slots beside them, so CI
-now takes about an hour on 8 cores. The 30-minute aim cannot be met while the
-10-bit row runs one whole conversion on the extracted core at about 3.3 CPU
-seconds a clock.
+The measured 219 CPU-minutes of that CI are less than this sum, so the typical
+slice overstates the average cost of a clock over the four corners by at least 15%.
+The shares still hold: the whole-ADC runs and their reruns are about nine tenths of
+the estimate. Nothing in this round lowers them. The rounded clock would have saved
+13 to 17% of each whole-ADC run (medians of the pairwise ratios 0.87 alone and 0.83
+loaded) but fails the reference check, so CI stays at about 219 CPU-minutes, above
+the 180 asked for. The 14 adc8 runs hold it there with about 120 CPU-minutes by the
+estimate, then the three adc10 runs with about 74, and the reruns add about 38,
+which is close to the whole gap between 219 and 180. Mending the stall is therefore
+worth as much as any saving at the edges.
 
-The whole ``.ci/run`` on a clean clone of commit be8122f took 4326 s on 8 cores.
-signoff's spec check of the main configuration took 3666 s and its fault check
-643 s after it, and the two drawn cells' configurations finished beside it.
+Step and tolerance
+------------------
 
-.. list-table:: Wall time of each long run in that CI
+ngspice cuts trtol to 1 when XSPICE devices are present. That made the deck about
+three times slower, so xtrtol puts it back to 7. reltol is 1e-3 in this deck, against
+1e-4 in the other benches. Before the reference check above, two 8-bit runs were
+repeated by hand at reltol=1e-4 with the same cells and inputs, and gave the same
+codes.
+
+.. list-table:: Codes at reltol 1e-3 (signoff sim) and 1e-4 (hand run of the same deck)
+   :header-rows: 1
+
+   * - Corner, input
+     - reltol 1e-3
+     - reltol 1e-4
+   * - typical, 10%
+     - 26
+     - 26
+   * - slow_cold, 90%
+     - 230
+     - 230
+
+Earlier CI runs
+---------------
+
+The whole ``.ci/run`` on a clean clone of commit ed9263c took 1408 s on 8 cores, on
+the schematic. With the drawn OTA and integrator it took 3324 s at commit 91b52c0,
+and with the model and the flow 4326 s at commit be8122f. In that run signoff's
+spec check of the main configuration took 3666 s and its fault check 643 s after
+it, and the two drawn cells' configurations finished beside it.
+
+.. list-table:: Wall time of each long run in the CI of commit be8122f
    :header-rows: 1
 
    * - Run
@@ -119,29 +354,3 @@ signoff's spec check of the main configuration took 3666 s and its fault check
 The three adc10 runs set the length of the spec check. The fault check then reruns
 model_inl at slow_hot under the tail fault (about 10 minutes), so the model fault
 adds its own run to the end of CI.
-
-Step and tolerance
-------------------
-
-ngspice cuts trtol to 1 when XSPICE devices are present. That made the deck about
-three times slower, so xtrtol puts it back to 7. reltol is 1e-3 in this deck, against
-1e-4 in the other benches. To check that the looser tolerance does not move a code,
-two 8-bit runs were repeated by hand at reltol=1e-4 with the same cells and inputs.
-
-.. list-table:: Codes at reltol 1e-3 (signoff sim) and 1e-4 (hand run of the same deck)
-   :header-rows: 1
-
-   * - Corner, input
-     - reltol 1e-3
-     - reltol 1e-4
-   * - typical, 10%
-     - 26
-     - 26
-   * - slow_cold, 90%
-     - 230
-     - 230
-
-With a 4 ns maximum step a few runs still stop with "timestep too small".
-analysis/adc.py then reruns such a run with a 3 ns maximum step, which costs about
-as much as the first run, and then with 1 ns. It keeps every log and prints
-timestep_retries, so a retried run can be found in the results.
