@@ -217,8 +217,8 @@ within 0.1 mV.
      - 0.092 mV
 
 Every decision of the bench matches the reference apart from one decision per
-run at 50% (and at slow_cold and 10%) that both runs made on the same residue
-inside the threshold band. The residues agree within 0.1 mV except at slow_cold
+run at 50% (and at slow_cold and 10%) that both runs made on residues within 7 uV
+of each other, inside the threshold band. The residues agree within 0.1 mV except at slow_cold
 and 10%, where they part by up to 0.117 mV after 20 counting clocks. That is the
 bench as it stands, so the present tolerances sit at the edge of this check, and
 a faster setting has no margin to spend. The reference runs took about three times
