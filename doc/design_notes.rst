@@ -71,6 +71,52 @@ The slow_cold stall at 50% of supply, three attempts
    and prints timestep_retries with every run. A circuit change in the comparator
    to remove the stall was not found.
 
+NaN in the Newton solution at a comparator decision, three more attempts
+   Two stalls of the extracted sources were reproduced with copies of their decks cut
+   short: the typical slice at 2.054 us (7 s of CPU) and the 8-bit run at slow_cold
+   and 50% of supply at 16.042 us (75 s). Both lie 5.3 ns after a rising clock edge,
+   while one latch node falls at about 5 V/ns, strobe rises and phase1_b falls. The
+   last accepted steps are about 0.1 ns. ngspice then cuts the step by eight at each
+   failure down to its minimum (4e-20 s for a 4 ns maximum step) and fails at every
+   size, which a stiff edge alone would not do.
+
+   1. XSPICE caps how far a code model's analog input may move in one Newton
+      iteration and counts a capped iteration as not converged, without naming a
+      node. Lifting the cap (``convstep=10 convabsstep=10``) passed the typical
+      stall, and so did feeding the bench's adc_bridge a quiet node in place of
+      decision_buffered, with the step history unchanged up to the stall. The
+      slow_cold copy stalled at the same time with either change, so the bridge is
+      not the cause.
+   2. With ``set ngdebug`` ngspice reports at both points that the Newton solution
+      holds NaN. A NaN fails the convergence test without a trouble node, which
+      fits "cause unrecorded", and no smaller step recovered from it. With
+      itl4=100, and with PSP103's induced gate noise switched off (swign=0 on every
+      model card, in a scratch copy of the kit's models), the typical copy took the
+      same steps and reached NaN at the same point. Swapping the thin-oxide clock
+      inverter for hv devices, or putting the comparator first in the modulator's
+      netlist, carried the typical copy through but only by moving its steps, and
+      the slow_cold copy with the hv inverter stalled at 15.343 us instead.
+   3. tools/osdi_nan_probe.c, preloaded into ngspice, wraps PSP103's evaluation
+      and prints every instance that returns a NaN residual and every terminal
+      iterate beyond 20 V. In the typical copy the first Newton iterate of the
+      failing step put the comparator's set and clear at +28 V and -129 V, and
+      the iterates after it grew to 1e4 V on the latch and buffer devices' internal
+      bulk nodes. At the last one drain_p stood at -8.1e5 V and strobe at
+      -7.4e5 V, and xp_reset_drain_p returned a NaN residual, after which the whole
+      solution was NaN. Iterates of up to about 150 V also occur in decisions that
+      do converge, for example at 1.705 us. The slow_cold copy failed the same
+      way: set at -473 V in the first iterate, and a NaN from xp_reset_drain_p with
+      drain_p at -1.3e7 V.
+
+   So the stall is a Newton iteration that diverges in the regenerating
+   comparator. The kit's PSP103 and r3_cmc sources hold no $limit, so ngspice
+   bounds none of their Newton updates, and once PSP103 returns NaN no smaller step
+   recovers. A fix needs either a bound on those updates (in the model or the
+   simulator) or a latch whose regeneration the step control resolves before
+   Newton runs away. Neither was made in this round, so the rerun with a 3 ns and
+   then a 1 ns maximum step stays. These attempts ran on the sources of commits
+   a24c156 (typical) and 28c437a (slow_cold, with the cap of attempt 1 lifted).
+
 The comparator and the DAC had no wire loads
    Their internal nodes carried only device capacitance. Estimated wire loads of 1 to
    3 fF now sit on every internal node, and 15 fF on bit and bit_b, which run to the
