@@ -570,13 +570,14 @@ Limits of this release
   is placed and routed on its own. There is no top-level layout.
 - ngspice's devices are silent in transient, so the transistor runs carry the
   sensor's noise alone. The model adds kT/C of Cs.
-- The model takes the comparator offset as 0, the nominal device, and has no
-  input clamp, so its ramps run past both rails.
+- The model takes the comparator's offset from nominal devices (no mismatch) and
+  has no input clamp, so its ramps run past both rails.
 - A few whole-ADC runs stall with "timestep too small" while the comparator
   regenerates, and the ADC command reruns them with a 3 ns and then a 1 ns maximum
-  step. The Newton iteration diverges in the latch, where ngspice bounds no update
-  of the PSP103 devices, until a device returns NaN. A fix was not made in six
-  recorded attempts (Design notes, "The slow_cold stall at 50% of supply, three
+  step. The Newton iteration runs away in the latch, where ngspice bounds no update
+  of the PSP103 devices, and after the failed step ngspice restarts the OSDI models
+  from the runaway iterate, so no smaller step recovers. Six recorded attempts did
+  not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
 - CI takes about an hour on 8 cores, against the aim of 30 minutes

@@ -117,6 +117,26 @@ NaN in the Newton solution at a comparator decision, three more attempts
    then a 1 ns maximum step stays. These attempts ran on the sources of commits
    a24c156 (typical) and 28c437a (slow_cold, with the cap of attempt 1 lifted).
 
+   Why no smaller step recovers was then read in ngspice's public source, in its
+   Newton loop, its transient step control and its OSDI loader. After a failed time
+   point ngspice moves the time back and cuts the step by eight, but it leaves the
+   last Newton iterate in place. The built-in device models ignore that iterate at
+   the first iteration of a new step and predict their terminal voltages from the
+   accepted states, while the OSDI loader evaluates PSP103 at the iterate itself.
+   Once the latch's first iterate has run away, every retry of the same point
+   starts from it, so the step falls to its minimum and the run stops. The first
+   iterate itself runs away in the latch (latch_p at +89 V and latch_n at -94 V at
+   2.0545 us in the typical copy, from the probe of attempt 3). The implicit step
+   of a growing mode overshoots by a large factor once the step nears the mode's
+   time constant, and the regenerating latch is such a mode. The step and the
+   latch's time constant at that point were not measured.
+
+   The cause therefore lies in how this ngspice build restarts a failed step with
+   OSDI models, which the project does not change, and in a latch that regenerates
+   as fast as it should. Slowing the latch to suit the step control would trade a
+   comparator margin for a simulator's weakness, and was not done. The rerun stays,
+   and the datasheet lists it among the limits of this release.
+
 The comparator and the DAC had no wire loads
    Their internal nodes carried only device capacitance. Estimated wire loads of 1 to
    3 fF now sit on every internal node, and 15 fF on bit and bit_b, which run to the

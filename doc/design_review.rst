@@ -189,3 +189,122 @@ crossings).
        and reset inverters at vddd are now thin-oxide devices, and the retry
        stays.
      - timestep_retries, printed by every whole-ADC run.
+
+Third round
+-----------
+
+The landed IP was read and run: the model's source against its equations, the
+drawn OTA's layout script against its extraction, and the whole-ADC slice under a
+profiler with settings varied side by side. The table keeps those findings with
+their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V4
+     - CI took 4326 s and 219 CPU-minutes on 8 cores, and three whole-ADC runs were
+       rerun from zero after "timestep too small". On a 2-core machine the same work
+       does not fit CI's 120 minutes, and a second-order mode would add to every run.
+     - high
+     - Measured first: 1.42 CPU seconds a clock on the extracted slice at typical,
+       87% of it in device evaluation, and no extra timepoints from the extraction.
+       A rounded clock source cut the timepoints by 16% but failed the check
+       against a tight reference (0.63 mV after 20 clocks), and vntol=1e-5 failed
+       it too (up to 0.18 mV), so the bench keeps its 1 ns pulse and tolerances.
+       The stall was traced to a Newton iteration that runs away in the
+       regenerating latch, which ngspice's OSDI path cannot recover from, and the
+       rerun stays as a listed limit. The model bench's transition search halved
+       its run time.
+     - ``make reference`` (the slice against reltol 1e-4, trtol 1 and a 1 ns step,
+       decisions and residues strobe by strobe), the six attempts in the design
+       notes, and the wall and CPU time of every CI run in doc/timing.rst.
+   * - M1
+     - The model subtracted the OTA offset with the bottom-plate step. The charge
+       balance gives a step of a (vin - bit vdda + Vos), so +20 mV at 10-bit
+       mid-scale must give about 518 where the model gave 505.
+     - high
+     - The offset adds to the input in model/modulator.sv, and doc/model.rst gives
+       the equation with its sign.
+     - tests/test_model.py: known answers for OTA_OFFSET (518 and 506 at +20 and
+       -20 mV), OTA_GAIN as a leak of a state of either sign, KICK of either sign
+       in a slew-limited step, and the carry of a linear shortfall up and down.
+   * - M2
+     - model_difference_lsb compared whole codes at 10, 50 and 90% of supply, where
+       the residue sits far from a transition, so an ideal model passed as well as a
+       good one.
+     - high
+     - Each adc8 run resolves both codes by the integrator output at the load edge
+       (code plus x over a vdda) and prints the difference.
+     - Row model_residue_agreement, at most 0.25 LSB at every corner and input.
+       The transistors' resolved values at typical sit within 0.012 LSB of the
+       loop's closed form, where one clock off would move them by 0.1 to 0.9 LSB.
+   * - M3
+     - Model parameters were typed or dropped. The gain was taken at mid-rail
+       (75.7 dB at slow_hot) while the output swings to vcm - vdd/4, where it is
+       64.9 dB, the measured step gain was unused, and the comparator offset and
+       decision delay were typed as 0 and 40 ns.
+     - medium
+     - Every parameter comes from a block simulation at the run's corner (the lower
+       of the gains at vcm +/- vdd/4, the step gain, the comparator's offset from
+       benches/comparator_offset.sp and its delay from benches/comparator.sp) or
+       from the circuit files (Cs and a from the cap_cmim units).
+     - The parameter printout of every model and adc8 run, and the table of sources
+       in doc/model.rst.
+   * - M4
+     - The 10-bit DNL came from 8 conversions a code, so 0.126 LSB was the floor of
+       the method and an ideal converter gave the same figure.
+     - medium
+     - Every transition is found by bisection of a DC input in a noiseless model
+       run, to 1/256 LSB, and the DNL comes from the transition levels.
+     - tests/test_model.py finds the ideal loop's transitions and a transition
+       planted 1/16 LSB high; tests/test_measure.py checks the DNL from levels in
+       both orders and refuses missing or falling levels.
+   * - L1
+     - The mirrors' end dummies were separate diffusions 0.6 um away, so the A
+       fingers were always the ends of their diffusion and saw another stress than
+       the B fingers. The kit's models carry no stress term, so no simulation sees it.
+     - high
+     - Each of the three mirror pairs that set the offset is one diffusion of six
+       fingers, a dummy at each end on its rail and A B B A between them. The
+       dummies are in circuits/ota.sp, so LVS holds them.
+     - LVS of signoff/ota.toml and signoff/integrator.toml, the layout picture, and
+       row ota_mirror_centroid_um.
+   * - L2
+     - Metal crossed two input-pair units only: the turn column, the out column and
+       the out bus over xp_input_n4 (4.50 um2 of Metal3 and Metal4) and xp_input_p2
+       (2.48 um2 of Metal3).
+     - high
+     - The turn and out columns run through a gap widened in the middle of each pair
+       row, and the out bus runs below the pair.
+     - Row ota_pair_gate_metal_um2 (metal above Metal1 over any pair unit's gate,
+       at most 0), measured by layout/centroid.py.
+   * - L3
+     - Swapping the columns of two input-pair units in layout/ota.tcl passed DRC,
+       LVS and the 20-seed offset row.
+     - medium
+     - layout/centroid.py measures the gate centroids from the built layout.
+     - Rows ota_pair_centroid_um and ota_mirror_centroid_um (at most 0.1 um), and
+       the layout fault tests/faults/ota_pair_column_swap.patch, which puts the inp
+       and inn centroids 1.83 um apart and fails ota_pair_centroid_um.
+   * - L4
+     - The design notes took the shield's 56 dB as the modulator's loop gain, where
+       it was the loop bench's own reading with out broken from feedback, and gave
+       0.23 fF for the out to sum coupling inside the OTA, where the extraction gave
+       0.78 fF.
+     - low
+     - Both notes corrected against a fresh extraction.
+     - doc/design_notes.rst and the coupling table of doc/integrator.rst, each
+       naming its run.
+   * - L5
+     - The pair's tracks were lopsided: vcm to bias_p 4.21 fF against 0.79 fF for
+       sum to bias_p, and drain_p to tail 9.5 fF against 5.7 fF for drain_n.
+     - low
+     - Gate tracks ordered inp, bias_p, inn, and the drain tracks of row p3 swapped.
+       The couplings now read 4.16 against 4.38 fF and 8.35 against 8.04 fF.
+     - The extracted couplings before and after in doc/integrator.rst.
