@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges that
 no locked corner covers, judged against the same rows as at the locked corners.
-Made by ``make crossings`` (analysis/crossings.py) on commit 579cdbf-dirty, 2026-12-24.
+Made by ``make crossings`` (analysis/crossings.py) on commit cfa3a76, 2026-12-25.
 Each line says whether the bench ran on the schematic or on the extraction.
 
 cross_ss_cold_high
@@ -12,10 +12,10 @@ cross_ss_cold_high
 ss, -40 C, vdda 3.6 V, vddd 1.08 V, wcs passives
 
 ``ota_ac``
-   - ota_dc_gain, met on the schematic: 76.62017 dB (at least 60) at cross_ss_cold_high
+   - ota_dc_gain, met on the schematic: 76.26067 dB (at least 60) at cross_ss_cold_high
 
 ``integrator_loop``
-   - ota_phase_margin, met on the schematic: 75.665 deg (at least 60) at cross_ss_cold_high; 3 values from 75.665 to 85.488
+   - ota_phase_margin, met on the schematic: 74.722 deg (at least 60) at cross_ss_cold_high; 3 values from 74.722 to 84.863
 
 ``comparator``
    - comparator_delay, met on the schematic: 1.023306 ns (at most 20) at cross_ss_cold_high
@@ -41,10 +41,10 @@ cross_ff_hot_low
 ff, 125 C, vdda 3.0 V, vddd 1.08 V, bcs passives
 
 ``ota_ac``
-   - ota_dc_gain, met on the schematic: 76.52119 dB (at least 60) at cross_ff_hot_low
+   - ota_dc_gain, met on the schematic: 76.24573 dB (at least 60) at cross_ff_hot_low
 
 ``integrator_loop``
-   - ota_phase_margin, met on the schematic: 73.827 deg (at least 60) at cross_ff_hot_low; 3 values from 73.827 to 84.192
+   - ota_phase_margin, met on the schematic: 72.843 deg (at least 60) at cross_ff_hot_low; 3 values from 72.843 to 83.507
 
 ``comparator``
    - comparator_delay, met on the schematic: 1.346039 ns (at most 20) at cross_ff_hot_low
@@ -70,10 +70,10 @@ cross_ff_hot_low_logic_high
 ff, 125 C, vdda 3.0 V, vddd 1.32 V, bcs passives
 
 ``ota_ac``
-   - ota_dc_gain, met on the schematic: 76.52119 dB (at least 60) at cross_ff_hot_low_logic_high
+   - ota_dc_gain, met on the schematic: 76.24573 dB (at least 60) at cross_ff_hot_low_logic_high
 
 ``integrator_loop``
-   - ota_phase_margin, met on the schematic: 73.827 deg (at least 60) at cross_ff_hot_low_logic_high; 3 values from 73.827 to 84.192
+   - ota_phase_margin, met on the schematic: 72.843 deg (at least 60) at cross_ff_hot_low_logic_high; 3 values from 72.843 to 83.507
 
 ``comparator``
    - comparator_delay, met on the schematic: 1.346039 ns (at most 20) at cross_ff_hot_low_logic_high
@@ -99,10 +99,10 @@ cross_ss_best_passives
 ss, -40 C, vdda 3.0 V, vddd 1.08 V, bcs passives
 
 ``ota_ac``
-   - ota_dc_gain, met on the schematic: 76.24931 dB (at least 60) at cross_ss_best_passives
+   - ota_dc_gain, met on the schematic: 75.89202 dB (at least 60) at cross_ss_best_passives
 
 ``integrator_loop``
-   - ota_phase_margin, met on the schematic: 73.077 deg (at least 60) at cross_ss_best_passives; 3 values from 73.077 to 84.576
+   - ota_phase_margin, met on the schematic: 71.943 deg (at least 60) at cross_ss_best_passives; 3 values from 71.943 to 83.79
 
 ``comparator``
    - comparator_delay, met on the schematic: 1.199572 ns (at most 20) at cross_ss_best_passives
@@ -128,10 +128,10 @@ cross_ff_worst_passives
 ff, -40 C, vdda 3.6 V, vddd 1.32 V, wcs passives
 
 ``ota_ac``
-   - ota_dc_gain, met on the schematic: 77.32552 dB (at least 60) at cross_ff_worst_passives
+   - ota_dc_gain, met on the schematic: 76.94205 dB (at least 60) at cross_ff_worst_passives
 
 ``integrator_loop``
-   - ota_phase_margin, met on the schematic: 75.31 deg (at least 60) at cross_ff_worst_passives; 3 values from 75.31 to 84.032
+   - ota_phase_margin, met on the schematic: 74.585 deg (at least 60) at cross_ff_worst_passives; 3 values from 74.585 to 83.542
 
 ``comparator``
    - comparator_delay, met on the schematic: 0.7885097 ns (at most 20) at cross_ff_worst_passives
