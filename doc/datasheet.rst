@@ -191,13 +191,13 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - ota_phase_margin
      - at least 60 deg
-     - 72.0 deg
+     - 71.9 deg
      - fast_cold, reset
      - extraction
      - CI
    * - ota_offset
      - within 13 mV
-     - -6.4 to 6.0 mV
+     - -7.6 to 8.2 mV
      - typical, mean +/- 3s of 20
      - extraction
      - CI
@@ -209,20 +209,20 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - model_inl
      - at most 1 LSB
-     - 0.048 LSB
-     - slow_hot, code 242
+     - 0.056 LSB
+     - slow_hot, code 34
      - model
      - CI
    * - model_sndr (stretch)
      - at least 54 dB
-     - 58.9 dB
+     - 58.8 dB
      - slow_hot
      - model
      - CI
    * - model_dnl (stretch)
      - at most 0.5 LSB
-     - 0.126 LSB
-     - slow_hot, code 78
+     - 0.025 LSB
+     - slow_hot, code 341, transitions to 1/256 LSB
      - model
      - CI
    * - logic_bench
@@ -266,6 +266,30 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - 1 LSB
      - typical, 0% and 100%
      - extraction
+     - CI
+   * - model_residue_agreement
+     - at most 0.25 LSB
+     - 0.015 LSB
+     - fast_cold, 90%
+     - model against extraction
+     - CI
+   * - ota_pair_centroid_um
+     - at most 0.1 um
+     - 0 um
+     - OTA layout
+     - layout
+     - CI
+   * - ota_mirror_centroid_um
+     - at most 0.1 um
+     - 0 um
+     - OTA layout
+     - layout
+     - CI
+   * - ota_pair_gate_metal_um2
+     - 0 um2
+     - 0 um2
+     - OTA layout
+     - layout
      - CI
    * - lu_b_worst_um
      - at most 20 um
@@ -346,15 +370,22 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit be8122f, which
-ended SIGNOFF PASS for every configuration in 4326 s on 8 cores. The model rows
-are from the model bench that it ran at slow_hot. The plots below come from
-`make plots` on the sources of commit 6374910 (the plots run), which has the same
-model, circuits and layouts, and it gave the same model figures.
+CI is the `signoff run` of `.ci/run` on a clean clone of commit 27d56f6, which
+ended SIGNOFF PASS for every configuration in 35 min 29 s on 8 cores. The model rows
+are from the model bench that it ran at slow_hot, and the plots below come from
+``make plots`` on commit 3b6d854 (the plots run), which has the same model, circuits
+and layouts and gave the same model figures.
 
 model_agreement was 0 LSB in all 14 adc8 runs of that CI: the model gave codes 26,
 128 and 230 at every corner like the transistors, and 1 and 255 at 0% and 100%
-(the scale ends, below).
+(the scale ends, below). The residue-resolved values agree far more closely than
+the row asks. At typical the transistors gave 25.620, 128.018 and 230.407 LSB and
+the model 0.003 to 0.007 LSB less, and the worst difference over the four corners
+was 0.015 LSB (fast_cold, 90%). The row catches a model that is a clock off, has a
+wrong capacitor ratio or loses a step, not a small parameter error, because the
+transistors themselves sit within about 0.03 LSB of the ideal loop there. At 100%
+the count saturates, so the resolved value means nothing there, and the two differ
+by 0.99 LSB in that run. No row reads it at the scale ends.
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
@@ -380,47 +411,51 @@ at 0% and 100%, the same as the transistors (CI). For the same reason code 0
 never occurs in the model's ramps, so code 1 holds the bottom over-range in the
 INL and DNL histograms.
 
-Retried runs
-~~~~~~~~~~~~
+Reruns
+~~~~~~
 
-Three whole-ADC runs of that CI stalled with "timestep too small" and passed on a
-retry (timestep_retries): adc10 and adc8 at typical with 50% input (at 2.05 us, on
-the 3 ns step) and adc8 at slow_cold with 50% input (at 16.0 us, and again at
-62.9 us on the 3 ns step, then passed with 1 ns). doc/design_notes.rst keeps the
-three attempts at the cause.
+No whole-ADC run of that CI stalled, so none was rerun (timestep_retries 0 in all
+17). A stall can still happen while the comparator regenerates, and the ADC command
+then reruns the run with a 3 ns and then a 1 ns maximum step (Limits of this
+release, below).
 
 Linearity and spectrum
 ----------------------
 
 These come from the model with block parameters of slow_hot, where the OTA is
-slowest (the plots run). doc/model.rst gives its equations and parameters.
+slowest, from ``make plots`` on commit 3b6d854 (the plots run). doc/model.rst gives
+its equations and the source of every parameter. At slow_hot the blocks gave an OTA
+gain of 64.9 dB at the ends of the output swing (75.7 dB at mid-rail), a step gain
+of 0.993, a slew rate of 13.7 V/us, a settling time constant of 18.3 ns and a
+comparator offset of -0.04 mV.
 
 .. image:: transfer_inl8.png
 
 The 8-bit transfer on a ramp from -1% to 101% of supply, 16 conversions a code,
-and the endpoint-fit INL from the code density. The worst INL is 0.048 LSB at
-code 242. The sawtooth is the record's own resolution: the ramp gives 16.07
+and the endpoint-fit INL from the code density. The worst INL is 0.056 LSB at
+code 34. The sawtooth is the record's own resolution: the ramp gives 16.07
 conversions a code, so most codes count 16 and every sixteenth or so 17, and one
-count is 1/16 LSB. The finite gain (75.7 dB) is only a leak of about a/A a clock,
-whose error is linear in the input and leaves the endpoint fit, and every step
-settles to well under a millivolt, so nothing in the model bends the transfer.
+count is 1/16 LSB. The finite gain is only a leak of about a/A a clock, whose error
+is linear in the input and leaves the endpoint fit, and every step settles to well
+under a millivolt, so nothing in the model bends the transfer.
 
 .. image:: dnl10.png
 
-The 10-bit DNL on the same ramp at 8 conversions a code. The worst is 0.126 LSB
-at code 78. Every code counts 8, 7 or 9, so each spike is one count, the
-resolution of this record.
+The 10-bit DNL from every code transition, each found by bisection of a DC input
+in a noiseless model run to 1/256 LSB. The worst is 0.025 LSB at code 341, well
+above the resolution, against 0.126 LSB when the DNL came from 8 conversions a code,
+which was the floor of that method.
 
 .. image:: spectrum10.png
 
 The -3 dBFS, 200 Hz sine in 10-bit mode, 1024 codes at 2782 S/s with the sensor
-noise and kT/C noise, windowed with a 4-term Blackman-Harris. The SNDR is 58.9 dB,
+noise and kT/C noise, windowed with a 4-term Blackman-Harris. The SNDR is 58.8 dB,
 against 59.0 dB for an ideal 10-bit quantiser at -3 dBFS.
 
 The planted fault of the tail units (a quarter of the tail and slew current, in
 the schematic and the layout alike) slows the slew at slow_hot from 13.7 to 3.5
 V/us and stretches τ from 18 to 46 ns. Phase 2 then ends with the output still
-slewing, and the model's INL becomes 5.80 LSB (SNDR 35.1 dB), so model_inl fails.
+slewing, and the model's INL becomes 5.76 LSB (SNDR 35.2 dB), so model_inl fails.
 The INL is from the fault check of the CI, and the SNDR from signoff sim of the
 model at slow_hot on a patched copy.
 
@@ -534,7 +569,7 @@ switching activity.
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit be8122f
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit 27d56f6
    :header-rows: 1
 
    * - Block
@@ -580,7 +615,9 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI takes about an hour on 8 cores, against the aim of 30 minutes
-  (doc/timing.rst).
+- CI took 35.5 minutes on 8 cores and 195 CPU-minutes, against the aim of 30
+  minutes and the 180 CPU-minutes that would leave a second-order mode room on a
+  2-core machine (doc/timing.rst). The 14 adc8 runs and the three adc10 runs hold it
+  there.
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),
   not the kit's newer ones.

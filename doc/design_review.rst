@@ -223,7 +223,10 @@ their fixes.
        its run time.
      - ``make reference`` (the slice against reltol 1e-4, trtol 1 and a 1 ns step,
        decisions and residues strobe by strobe), the six attempts in the design
-       notes, and the wall and CPU time of every CI run in doc/timing.rst.
+       notes, and the wall and CPU time of every CI run in doc/timing.rst. The CI
+       of commit 27d56f6 took 35.5 minutes and 195 CPU-minutes on 8 cores with no
+       rerun, above the 180 CPU-minutes aimed at, which the adc8 and adc10 runs
+       hold.
    * - M1
      - The model subtracted the OTA offset with the bottom-plate step. The charge
        balance gives a step of a (vin - bit vdda + Vos), so +20 mV at 10-bit

@@ -224,6 +224,52 @@ bench as it stands, so the present tolerances sit at the edge of this check, and
 a faster setting has no margin to spend. The reference runs took about three times
 the bench's timepoints (29,600 to 29,950 accepted for the slice).
 
+A looser node tolerance
+-----------------------
+
+vntol=1e-5 had carried stalled slices through, so it was tried as a bench setting
+on top of the bench's options (reltol 1e-3, xtrtol 7, 4 ns maximum step), with the
+reference kept at ngspice's default of 1e-6. ``signoff sim signoff/vasil_count.toml
+adc_reference`` ran at typical and slow_cold with 10, 50 and 90% of supply, on the
+working tree of commit 3b6d854 with only that option added.
+
+.. list-table:: vntol=1e-5 against the tight reference
+   :header-rows: 1
+
+   * - Corner, input
+     - Accepted timepoints of the slice
+     - Decisions differing away from the threshold
+     - Largest residue difference
+   * - typical, 10%
+     - 9,973
+     - 0
+     - 0.052 mV
+   * - typical, 50%
+     - 10,180
+     - 0
+     - 0.109 mV
+   * - typical, 90%
+     - 10,021
+     - 0
+     - 0.176 mV
+   * - slow_cold, 10%
+     - 9,861
+     - 0
+     - 0.112 mV
+   * - slow_cold, 50%
+     - 10,011
+     - 0
+     - 0.108 mV
+   * - slow_cold, 90%
+     - 9,898
+     - 0
+     - 0.151 mV
+
+None of the six slices stalled, the typical one at 50% included, and each took
+about a tenth fewer timepoints than the bench (11,216 for the typical slice). But
+five of the six residues part from the reference by more than 0.1 mV, against at
+most 0.117 mV for the bench, so the option was not taken.
+
 Stalls and reruns
 -----------------
 
@@ -241,17 +287,72 @@ code 128 (ideal 128, the model 128) in 912 s of wall time, with up to three othe
 whole-ADC runs of ours beside it. That is the run which CI has retried twice, and
 the two reruns took 13.1 of its 15.2 minutes.
 
+The same run went through without a stall in the CI of commit 27d56f6, and so did
+every other whole-ADC run there. Whether a run stalls depends on its step history,
+which any change to the circuits, the layout or the deck moves, so one clean CI does
+not show that the stall is gone.
+
 CPU budget of CI
 ----------------
 
-The estimate takes 1.42 CPU seconds a clock for every whole-ADC run at every
-corner. That is a typical slice at a 4 ns step that ran without a stall (51.3 s for
-36.25 clocks, ngspice alone with the loading of the models, on the deck of commit
-28c437a, which differs from the bench only by the XSPICE option of the first
-attempt in the design notes). The rerun counts are those of the CI of commit
-be8122f.
+The whole ``.ci/run`` on a clean clone of commit 27d56f6, with a copy of the
+shared folder beside it, an empty HOME and CI=true, took 35 min 29 s of wall time
+on 8 cores and 195.2 CPU-minutes (193.6 user and 1.6 system, from ``time``). Every
+configuration ended SIGNOFF PASS, and no whole-ADC run stalled, so none was rerun
+(timestep_retries 0 in all 17). signoff's spec check of the main configuration took
+1816 s and its fault check 298 s, and the two drawn cells' configurations finished
+beside it.
 
-.. list-table:: CPU minutes of CI, estimated
+The wall time of each run below is from the first to the last file of its run
+folder. Each run is one ngspice or Icarus thread, and with seven jobs and the two
+light configurations on 8 cores a run's CPU time is close to its wall time (the
+typical slice costs the same CPU a clock alone as with eight running at once).
+
+.. list-table:: Runs of the CI of commit 27d56f6
+   :header-rows: 1
+
+   * - Run
+     - Count
+     - Wall time of one
+     - CPU minutes in all, about
+   * - adc10 at 10, 50 and 90%, typical
+     - 3
+     - 1382, 1464 and 1431 s
+     - 71
+   * - adc8 at the four corners and the scale ends, with block simulations and model
+     - 14
+     - 405 to 504 s, of which 63 to 90 CPU s are block simulations
+     - 105
+   * - model at slow_hot
+     - 1
+     - 274 s
+     - 5
+   * - fault check (the model under the tail fault, the OTA faults at every corner,
+       the layout and logic faults)
+     - 1
+     - 298 s
+     - about 8
+   * - flow, on two cores
+     - 1
+     - 88 s
+     - 3
+
+Against the 219 CPU-minutes of the CI of commit be8122f, 24 were saved. Most of it
+is the reruns that did not happen this time (about 38 CPU-minutes in that CI), and
+the model bench's transition search took half the time of the 10-bit ramp it
+replaced. The 14 adc8 runs hold CI above 180 CPU-minutes with about 105 of them,
+then the three adc10 runs with about 71. A stall in any whole-ADC run still costs
+its rerun from the start, about 7 CPU-minutes for an adc8 run and 24 for an adc10
+run, so a CI with the three reruns of the be8122f CI would come to about 230.
+
+The estimate from the slice, made before this CI, is kept below for its method.
+It takes 1.42 CPU seconds a clock for every whole-ADC run at every corner. That is a
+typical slice at a 4 ns step that ran without a stall (51.3 s for 36.25 clocks,
+ngspice alone with the loading of the models, on the deck of commit 28c437a, which
+differs from the bench only by the XSPICE option of the first attempt in the design
+notes). The rerun counts are those of the CI of commit be8122f.
+
+.. list-table:: CPU minutes of CI, estimated from the slice
    :header-rows: 1
 
    * - Run
@@ -295,16 +396,11 @@ be8122f.
      -
      - 255
 
-The measured 219 CPU-minutes of that CI are less than this sum, so the typical
-slice overstates the average cost of a clock over the four corners by at least 15%.
-The shares still hold: the whole-ADC runs and their reruns are about nine tenths of
-the estimate. Nothing in this round lowers them. The rounded clock would have saved
-13 to 17% of each whole-ADC run (medians of the pairwise ratios 0.87 alone and 0.83
-loaded) but fails the reference check, so CI stays at about 219 CPU-minutes, above
-the 180 asked for. The 14 adc8 runs hold it there with about 120 CPU-minutes by the
-estimate, then the three adc10 runs with about 74, and the reruns add about 38,
-which is close to the whole gap between 219 and 180. Mending the stall is therefore
-worth as much as any saving at the edges.
+The estimate lies above the measured CI by the reruns that did not happen (38
+CPU-minutes) and by its round figures for the block simulations (about 16
+CPU-minutes measured against 28) and the model (about 10 against 20). The cost of a
+clock itself held: 1.42 CPU seconds a clock gives 395 s for an adc8 run, and the
+runs took 405 to 504 s with about 70 s of block simulations each.
 
 Step and tolerance
 ------------------

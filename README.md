@@ -36,12 +36,12 @@ project's own rows too, and names the run behind each figure.
 | adc8_code_error | at most 2 LSB | 0.4 LSB | every corner, 10% and 90% (codes 26, 128, 230) | extraction |
 | modulator_power | at most 0.7 mW | 0.350 mW | typical, 50% | extraction |
 | ota_dc_gain | at least 60 dB | 75.7 dB | slow_hot | extraction |
-| ota_phase_margin | at least 60 deg | 72.0 deg | fast_cold, reset | extraction |
-| ota_offset | within 13 mV (mean +/- 3s of 20) | -6.4 to 6.0 mV | typical | extraction |
+| ota_phase_margin | at least 60 deg | 71.9 deg | fast_cold, reset | extraction |
+| ota_offset | within 13 mV (mean +/- 3s of 20) | -7.6 to 8.2 mV | typical | extraction |
 | model_agreement | at most 1 LSB | 0 LSB | typical, 10, 50 and 90% | model against extraction |
-| model_inl | at most 1 LSB | 0.048 LSB | slow_hot | model |
-| model_sndr (stretch) | at least 54 dB | 58.9 dB | slow_hot, -3 dBFS 200 Hz | model |
-| model_dnl (stretch) | at most 0.5 LSB | 0.126 LSB | slow_hot | model |
+| model_inl | at most 1 LSB | 0.056 LSB | slow_hot | model |
+| model_sndr (stretch) | at least 54 dB | 58.8 dB | slow_hot, -3 dBFS 200 Hz | model |
+| model_dnl (stretch) | at most 0.5 LSB | 0.025 LSB | slow_hot, transitions to 1/256 LSB | model |
 | logic_bench | 0 failures | 0 | Icarus, around the model | RTL |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_routing | 0 | 0 | after detailed routing | OpenROAD |
@@ -49,9 +49,16 @@ project's own rows too, and names the run behind each figure.
 | logic_hold_slack | at least 0 ns | 0.109 ns | fast, 5% derate | OpenROAD |
 | logic_power (stretch) | reported | 10.1 uW | typical, 1.2 V | OpenROAD |
 
+The project's own rows are in doc/datasheet.rst. Among them, model_residue_agreement
+compares the model with the transistors on codes resolved by the integrator output
+at the load edge (worst 0.015 LSB against 0.25 LSB), and three rows from
+layout/centroid.py hold the drawn OTA's common centroid (pair and mirror centroids
+0 um, no metal over the input pair's gates).
+
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-be8122f, which took 4326 s on 8 cores. All three configurations ended SIGNOFF
-PASS, signoff/pending is empty, and each of the six planted faults was caught.
+27d56f6, which took 35.5 minutes and 195 CPU-minutes on 8 cores. All three
+configurations ended SIGNOFF PASS, signoff/pending is empty, each of the seven
+planted faults was caught, and no whole-ADC run was rerun.
 
 ## Use
 
@@ -87,7 +94,8 @@ make test     # pytest, then signoff run on each configuration in signoff/, the 
 ```
 
 `make layout` draws the OTA and the integrator into build/layout, `make slice` times a
-20-clock slice of the whole-ADC deck, `make logic` runs the logic benches in Icarus,
+20-clock slice of the whole-ADC deck, `make reference CORNER=... VIN=...` compares that
+slice with a tight-tolerance run of it, `make logic` runs the logic benches in Icarus,
 `make model` runs the model with slow_hot block parameters, `make flow` takes the
 logic through OpenROAD, `make plots` remakes every PNG in doc/ from fresh runs, and `make crossings` and `make offset200` run the longer checks outside CI
 (doc/crossings.rst, doc/offset.rst). CI runs `.ci/run`, which installs what it uses and then runs
