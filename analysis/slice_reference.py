@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -22,7 +21,6 @@ RESIDUE_LEAD = 5e-9
 SETTLE_CLOCKS = 1.5
 PROBES = ["v(xmodulator.strobe)", "v(xmodulator.bit)", "v(xmodulator.out)", "v(vcm)",
           "v(integrator_reset_mod)"]
-USAGE = re.compile(r"^(Accepted timepoints|Rejected timepoints|Transient iterations) = (\d+)\s*$")
 
 
 class CompareError(RuntimeError):
@@ -112,17 +110,6 @@ def compare(candidate, reference, margin=THRESHOLD_MARGIN, resets=None):
     return result
 
 
-def usage_counts(text):
-    counts = {}
-    for line in text.splitlines():
-        match = USAGE.match(line.strip())
-        if match:
-            counts[match.group(1)] = int(match.group(2))
-    if len(counts) != 3:
-        raise CompareError("rusage figures missing from the log")
-    return counts
-
-
 def probed(deck, extra=()):
     """The deck with the probes saved and written, its run figures printed, and extra lines last."""
     lines = deck.splitlines()
@@ -151,7 +138,7 @@ def run_one(folder, deck, retry):
         returncode, text = spice.simulate(folder, deck(None), "ngspice.log")
     spice.check_log(folder, returncode, text, markers=("Timestep too small",))
     data = spice.read_wrdata(folder / "probes.txt", ["strobe", "bit", "out", "vcm", "reset"])
-    return data, usage_counts(text)
+    return data, adc.slice_counts(text)
 
 
 def main(argv=None):

@@ -355,3 +355,9 @@ Model parameters taken at mid-rail or typed
    lower end-of-swing gain, the step gain, and the comparator's offset and delay
    from block simulations at the run's corner.
 
+
+The DNL plot read a record that the model bench no longer writes
+   Once the DNL came from transition levels, the model bench wrote
+   transitions10.csv in place of the 10-bit ramp, and ``make plots`` stopped at the
+   missing ramp10.csv. analysis/plots.py now reads the transition table and draws
+   the DNL from it, and refuses a table with a gap, a short range or other columns.

@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+from layout import rules
+
 # GDS layer and datatype, as in the kit's KLayout deck
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -41,28 +43,8 @@ MIRRORS = [
 DEFAULT_GDS = "build/layout/ota.gds"
 
 
-class CentroidError(Exception):
+class CentroidError(rules.RuleError):
     pass
-
-
-def read_layout(path, cell_name=None):
-    if not os.path.isfile(path):
-        raise CentroidError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: unreadable ({str(error).strip()})") from None
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CentroidError(f"{path}: no cell named {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CentroidError(f"{path}: {len(tops)} top cells, pick one with --cell")
-    return layout, tops[0]
 
 
 class Nets:
@@ -70,10 +52,7 @@ class Nets:
 
     def __init__(self, layout, cell):
         def region(layer):
-            index = layout.find_layer(*layer)
-            if index is None:
-                return db.Region()
-            return db.Region(cell.begin_shapes_rec(index)).merged()
+            return rules.flat_region(layout, cell, layer)
 
         self.dbu = layout.dbu
         self.activ = region(ACTIV)
@@ -207,7 +186,7 @@ def pair_gate_metal_um2(nets, fingers, pair=PAIR):
 
 
 def measure(path, cell_name=None, pair=PAIR, mirrors=MIRRORS):
-    layout, cell = read_layout(path, cell_name)
+    layout, cell = rules.read_layout(path, cell_name)
     nets = Nets(layout, cell)
     fingers = nets.fingers()
     if not fingers:
@@ -248,7 +227,7 @@ def main(argv=None):
         figures = measure(arguments.gds, arguments.cell)
         if os.environ.get("SIGNOFF_NETLIST"):
             check_netlist(os.environ["SIGNOFF_NETLIST"], figures["cell"])
-    except CentroidError as error:
+    except rules.RuleError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 1
 

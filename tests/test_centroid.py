@@ -3,7 +3,7 @@ import os
 import klayout.db as db
 import pytest
 
-from layout import centroid
+from layout import centroid, rules
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -61,7 +61,7 @@ def write_gds(folder, shapes, name="case.gds"):
 
 
 def fingers_of(folder, shapes):
-    layout, cell = centroid.read_layout(write_gds(folder, shapes))
+    layout, cell = rules.read_layout(write_gds(folder, shapes))
     nets = centroid.Nets(layout, cell)
     return nets, nets.fingers(), layout.dbu
 

@@ -106,15 +106,6 @@ def test_compare_refuses_unequal_or_garbled_runs():
         reference.compare(([float("nan")], [True]), ([1e-3], [True]))
 
 
-def test_usage_counts_read_every_figure_and_fail_on_a_missing_one():
-    text = "Transient iterations = 500\nAccepted timepoints = 100\nRejected timepoints = 30\n"
-    assert reference.usage_counts(text) == {"Transient iterations": 500,
-                                            "Accepted timepoints": 100,
-                                            "Rejected timepoints": 30}
-    with pytest.raises(reference.CompareError):
-        reference.usage_counts("Accepted timepoints = 100\n")
-
-
 def test_probed_deck_saves_writes_and_puts_extra_lines_last():
     deck = "title\nr1 a 0 1\n.control\ntran 1n 10n\n.endc\n.option reltol=1e-3\n.end\n"
     text = reference.probed(deck, [".option reltol=1e-4"])
