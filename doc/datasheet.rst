@@ -370,8 +370,8 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit 27d56f6, which
-ended SIGNOFF PASS for every configuration in 35 min 29 s on 8 cores. The model rows
+CI is the `signoff run` of `.ci/run` on a clean clone of commit 8916327, which
+ended SIGNOFF PASS for every configuration in 34 min 47 s on 8 cores. The model rows
 are from the model bench that it ran at slow_hot, and the plots below come from
 ``make plots`` on commit 3b6d854 (the plots run), which has the same model, circuits
 and layouts and gave the same model figures.
@@ -569,7 +569,7 @@ switching activity.
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit 27d56f6
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit 8916327
    :header-rows: 1
 
    * - Block
@@ -615,7 +615,7 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI took 35.5 minutes on 8 cores and 195 CPU-minutes, against the aim of 30
+- CI took 34.8 minutes on 8 cores and 192 CPU-minutes, against the aim of 30
   minutes and the 180 CPU-minutes that would leave a second-order mode room on a
   2-core machine (doc/timing.rst). The 14 adc8 runs and the three adc10 runs hold it
   there.

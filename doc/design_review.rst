@@ -224,7 +224,7 @@ their fixes.
      - ``make reference`` (the slice against reltol 1e-4, trtol 1 and a 1 ns step,
        decisions and residues strobe by strobe), the six attempts in the design
        notes, and the wall and CPU time of every CI run in doc/timing.rst. The CI
-       of commit 27d56f6 took 35.5 minutes and 195 CPU-minutes on 8 cores with no
+       of commit 8916327 took 34.8 minutes and 192 CPU-minutes on 8 cores with no
        rerun, above the 180 CPU-minutes aimed at, which the adc8 and adc10 runs
        hold.
    * - M1

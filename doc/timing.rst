@@ -287,7 +287,7 @@ code 128 (ideal 128, the model 128) in 912 s of wall time, with up to three othe
 whole-ADC runs of ours beside it. That is the run which CI has retried twice, and
 the two reruns took 13.1 of its 15.2 minutes.
 
-The same run went through without a stall in the CI of commit 27d56f6, and so did
+The same run went through without a stall in the CI of commit 8916327, and so did
 every other whole-ADC run there. Whether a run stalls depends on its step history,
 which any change to the circuits, the layout or the deck moves, so one clean CI does
 not show that the stall is gone.
@@ -295,12 +295,12 @@ not show that the stall is gone.
 CPU budget of CI
 ----------------
 
-The whole ``.ci/run`` on a clean clone of commit 27d56f6, with a copy of the
-shared folder beside it, an empty HOME and CI=true, took 35 min 29 s of wall time
-on 8 cores and 195.2 CPU-minutes (193.6 user and 1.6 system, from ``time``). Every
+The whole ``.ci/run`` on a clean clone of commit 8916327, with a copy of the
+shared folder beside it, an empty HOME and CI=true, took 34 min 47 s of wall time
+on 8 cores and 191.9 CPU-minutes (190.5 user and 1.5 system, from ``time``). Every
 configuration ended SIGNOFF PASS, and no whole-ADC run stalled, so none was rerun
 (timestep_retries 0 in all 17). signoff's spec check of the main configuration took
-1816 s and its fault check 298 s, and the two drawn cells' configurations finished
+1768 s and its fault check 306 s, and the two drawn cells' configurations finished
 beside it.
 
 The wall time of each run below is from the first to the last file of its run
@@ -308,7 +308,7 @@ folder. Each run is one ngspice or Icarus thread, and with seven jobs and the tw
 light configurations on 8 cores a run's CPU time is close to its wall time (the
 typical slice costs the same CPU a clock alone as with eight running at once).
 
-.. list-table:: Runs of the CI of commit 27d56f6
+.. list-table:: Runs of the CI of commit 8916327
    :header-rows: 1
 
    * - Run
@@ -317,12 +317,12 @@ typical slice costs the same CPU a clock alone as with eight running at once).
      - CPU minutes in all, about
    * - adc10 at 10, 50 and 90%, typical
      - 3
-     - 1382, 1464 and 1431 s
-     - 71
+     - 1377, 1459 and 1369 s
+     - 70
    * - adc8 at the four corners and the scale ends, with block simulations and model
      - 14
-     - 405 to 504 s, of which 63 to 90 CPU s are block simulations
-     - 105
+     - 384 to 491 s, of which 61 to 73 CPU s are block simulations
+     - 103
    * - model at slow_hot
      - 1
      - 274 s
@@ -330,20 +330,20 @@ typical slice costs the same CPU a clock alone as with eight running at once).
    * - fault check (the model under the tail fault, the OTA faults at every corner,
        the layout and logic faults)
      - 1
-     - 298 s
+     - 306 s
      - about 8
    * - flow, on two cores
      - 1
-     - 88 s
+     - 78 s
      - 3
 
-Against the 219 CPU-minutes of the CI of commit be8122f, 24 were saved. Most of it
+Against the 219 CPU-minutes of the CI of commit be8122f, 27 were saved. Most of it
 is the reruns that did not happen this time (about 38 CPU-minutes in that CI), and
 the model bench's transition search took half the time of the 10-bit ramp it
-replaced. The 14 adc8 runs hold CI above 180 CPU-minutes with about 105 of them,
-then the three adc10 runs with about 71. A stall in any whole-ADC run still costs
+replaced. The 14 adc8 runs hold CI above 180 CPU-minutes with about 103 of them,
+then the three adc10 runs with about 70. A stall in any whole-ADC run still costs
 its rerun from the start, about 7 CPU-minutes for an adc8 run and 24 for an adc10
-run, so a CI with the three reruns of the be8122f CI would come to about 230.
+run, so a CI with the three reruns of the be8122f CI would come to about 225.
 
 The estimate from the slice, made before this CI, is kept below for its method.
 It takes 1.42 CPU seconds a clock for every whole-ADC run at every corner. That is a
@@ -400,7 +400,7 @@ The estimate lies above the measured CI by the reruns that did not happen (38
 CPU-minutes) and by its round figures for the block simulations (about 16
 CPU-minutes measured against 28) and the model (about 10 against 20). The cost of a
 clock itself held: 1.42 CPU seconds a clock gives 395 s for an adc8 run, and the
-runs took 405 to 504 s with about 70 s of block simulations each.
+runs took 384 to 491 s with about 65 s of block simulations each.
 
 Step and tolerance
 ------------------

@@ -56,7 +56,7 @@ layout/centroid.py hold the drawn OTA's common centroid (pair and mirror centroi
 0 um, no metal over the input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-27d56f6, which took 35.5 minutes and 195 CPU-minutes on 8 cores. All three
+8916327, which took 34.8 minutes and 192 CPU-minutes on 8 cores. All three
 configurations ended SIGNOFF PASS, signoff/pending is empty, each of the seven
 planted faults was caught, and no whole-ADC run was rerun.
 
