@@ -343,7 +343,7 @@ the model bench's transition search took half the time of the 10-bit ramp it
 replaced. The 14 adc8 runs hold CI above 180 CPU-minutes with about 103 of them,
 then the three adc10 runs with about 70. A stall in any whole-ADC run still costs
 its rerun from the start, about 7 CPU-minutes for an adc8 run and 24 for an adc10
-run, so a CI with the three reruns of the be8122f CI would come to about 225.
+run, so a CI with the three reruns of the be8122f CI would come to about 230.
 
 The estimate from the slice, made before this CI, is kept below for its method.
 It takes 1.42 CPU seconds a clock for every whole-ADC run at every corner. That is a
