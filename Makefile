@@ -25,7 +25,7 @@ build/rtl/adc_logic_cosim.vvp: $(RTL) tb/adc_logic_cosim.sv
 # drawn cells, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ota.gds build/layout/integrator.gds
+layout: build/layout/ota.gds build/layout/integrator.gds build/layout/ota.spice build/layout/integrator.spice
 
 build/layout/ota.gds: layout/ota.tcl
 	mkdir -p $(@D)
@@ -37,6 +37,10 @@ build/layout/integrator.gds: layout/integrator.tcl build/layout/ota.gds
 	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/integrator.tcl </dev/null
 	test -s $@
+
+# flat extraction with parallel fingers merged, which every bench simulates
+build/layout/%.spice: build/layout/%.gds layout/extract.py circuits/%.sp
+	$(PYTHON) layout/extract.py $* $< --schematic circuits/$*.sp --out $@
 
 # crossings and the long offset run, outside CI
 crossings: python rtl layout

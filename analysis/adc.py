@@ -75,7 +75,7 @@ def sensor_pwl(level, clocks, seed, period=PERIOD, start=RAMP, sigma=None):
     return points
 
 
-CODE_LINE = re.compile(r"^code_valid time_ns=([0-9]+\.[0-9]+) code=(\d+) code_long=([01])\s*$")
+CODE_LINE = re.compile(r"^code_valid time_ns=([0-9]+\.[0-9]+) code=(\d+) code_long=([01]) count=(\d+)\s*$")
 VALUE_LINE = re.compile(r"^(adc_\w+) = (\S+)\s*$")
 
 
@@ -88,7 +88,8 @@ def read_log(text):
             match = CODE_LINE.match(line)
             if not match:
                 raise BenchError(f"unparsed line: {line!r}")
-            codes.append((float(match.group(1)) * 1e-9, int(match.group(2)), int(match.group(3))))
+            codes.append((float(match.group(1)) * 1e-9, int(match.group(2)), int(match.group(3)),
+                          int(match.group(4))))
         elif line.startswith("adc_"):
             match = VALUE_LINE.match(line)
             if not match:
@@ -119,10 +120,10 @@ def slice_counts(text):
 def first_code(codes, bits):
     if not codes:
         raise BenchError("no code_valid arrived")
-    time, code, long_flag = codes[0]
+    time, code, long_flag, count = codes[0]
     if long_flag != (bits == 10):
         raise BenchError(f"code_long is {long_flag} in {bits}-bit mode")
-    return time, code
+    return time, code, count
 
 
 def spice_number(value):
@@ -218,7 +219,7 @@ def main(argv=None):
     spice.check_log(folder, returncode, text, markers=spice.STOP_MARKERS)
 
     codes, values = read_log(text)
-    time, code = first_code(codes, args.bits)
+    time, code, count = first_code(codes, args.bits)
     for name in ("adc_code_time_s", "adc_vdda_current_a", "adc_vddd_current_a"):
         if name not in values:
             raise BenchError(f"{name} missing from the log")
@@ -240,16 +241,20 @@ def main(argv=None):
         parameters = model.block_parameters(folder / "blocks", vdd, vdd_logic)
         blocks = resource.getrusage(resource.RUSAGE_CHILDREN)
         model.write_parameters(folder / "parameters.txt", parameters)
-        model_code, model_state = model.dc_conversion(folder / "model", parameters, vdd,
-                                                      temperature, seed, args.bits, vin_fraction)
+        model_code, model_count, model_state = model.dc_conversion(
+            folder / "model", parameters, vdd, temperature, seed, args.bits, vin_fraction)
         ratio = parameters["capacitor_ratio"]
-        residue = model.residue_lsb(code, values["adc_load_state_v"], vdd, ratio)
-        model_residue = model.residue_lsb(model_code, model_state, vdd, ratio)
+        residue = model.residue_lsb(code, count, values["adc_load_state_v"], vdd, ratio, args.bits)
+        model_residue = model.residue_lsb(model_code, model_count, model_state, vdd, ratio, args.bits)
         print(f"block_cpu_s = {blocks.ru_utime + blocks.ru_stime - start.ru_utime - start.ru_stime:.1f}")
         print(f"load_state_mv = {values['adc_load_state_v'] * 1e3:.4f}")
+        print(f"count = {count}")
+        print(f"code_saturated = {int(count > code)}")
         print(f"residue_lsb = {residue:.4f}")
         print(f"model_code = {model_code}")
         print(f"model_load_state_mv = {model_state * 1e3:.4f}")
+        print(f"model_count = {model_count}")
+        print(f"model_code_saturated = {int(model_count > model_code)}")
         print(f"model_residue_lsb = {model_residue:.4f}")
         print(f"model_difference_lsb = {abs(model_code - code)}")
         print(f"model_residue_difference_lsb = {abs(model_residue - residue):.4f}")

@@ -28,7 +28,8 @@ STEPS = ({"name": "down", "vin_fraction": 0.1, "bit": 1},
 WAVE_COLUMNS = ["out", "vcm", "sum", "phase2", "phase2_late", "reset"]
 MODEL_SOURCES = ["model/modulator.sv", "tb/model_tb.sv"]
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-CODE_LINE = re.compile(rf"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+) state=({NUMBER})\s*$")
+CODE_LINE = re.compile(
+    rf"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+) state=({NUMBER}) count=(\d+)\s*$")
 TRANSITION_LINE = re.compile(rf"^(bottom|transition) code=(\d+) level=({NUMBER})\s*$")
 UNIT_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
 
@@ -327,7 +328,8 @@ def noiseless(defines):
 
 
 def read_codes(text):
-    """(code, mean input, time, integrator output at the load edge) of each conversion."""
+    """(code, mean input, time, integrator output at the load edge, count before
+    saturation) of each conversion."""
     codes = []
     for line in text.splitlines():
         if line.startswith("code "):
@@ -335,7 +337,7 @@ def read_codes(text):
             if not match:
                 raise ModelError(f"unparsed line: {line!r}")
             codes.append((int(match.group(3)), float(match.group(5)),
-                          float(match.group(2)) * 1e-9, float(match.group(6))))
+                          float(match.group(2)) * 1e-9, float(match.group(6)), int(match.group(7))))
     return codes
 
 
@@ -357,7 +359,7 @@ def run_model(folder, name, defines, bits, conversions, start, stop=None, amplit
         raise ModelError(f"{name}: {len(codes)} codes of {conversions}")
     with open(pathlib.Path(folder) / f"{name}.csv", "w") as table:
         table.write("code,fraction,time_s\n")
-        for code, fraction, time, _ in codes:
+        for code, fraction, time, *_ in codes:
             table.write(f"{code},{fraction:.9f},{time:.9g}\n")
     return codes
 
@@ -409,17 +411,22 @@ def search_transitions(folder, name, defines, bits, start=-RAMP_OVERRANGE, stop=
     return bottom, levels
 
 
-def residue_lsb(code, state, vdd, capacitor_ratio):
-    """Code resolved by the integrator output at the load edge, in LSB."""
-    return code + state / (capacitor_ratio * vdd)
+def residue_lsb(code, count, state, vdd, capacitor_ratio, bits):
+    """Count resolved by the integrator output at the load edge, in LSB.
+
+    The code saturates at full code, so a count of 2^N ones is resolved from the
+    count and never from the code, which would put it a whole LSB low."""
+    if not 0 <= count <= 1 << bits or code != min(count, (1 << bits) - 1):
+        raise ModelError(f"code {code} does not follow from the count {count} in {bits} bits")
+    return count + state / (capacitor_ratio * vdd)
 
 
 def dc_conversion(folder, parameters, vdd, temperature, seed, bits, vin_fraction):
-    """The first code after reset at a DC input, as the transistor bench judges it, and
-    the integrator output at its load edge."""
+    """The first code after reset at a DC input, as the transistor bench judges it, its
+    count before saturation, and the integrator output at its load edge."""
     defines = model_defines(parameters, vdd, temperature, seed)
-    codes = run_model(folder, f"dc{bits}", defines, bits, 1, vin_fraction)
-    return codes[0][0], codes[0][3]
+    code, _, _, state, count = run_model(folder, f"dc{bits}", defines, bits, 1, vin_fraction)[0]
+    return code, count, state
 
 
 def ramp_linearity(record, bits):

@@ -476,7 +476,9 @@ The OTA and the integrator are drawn by two short Magic scripts, layout/ota.tcl 
 layout/integrator.tcl, from the PDK's device generators (``make layout``, output in
 build/layout). The integrator places the OTA as a subcell. Both cells pass the
 kit's DRC deck with zero errors and match their schematics in LVS, and every row
-that holds them simulates their extraction (capacitance only). The sampler, DAC,
+that holds them simulates their extraction (capacitance only), which
+layout/extract.py writes with the MOS fingers that share all four nets merged into
+one instance with m (doc/integrator.rst, "Extraction with merged fingers"). The sampler, DAC,
 comparator and clock generator are not drawn and run on their schematics with
 estimated wire loads.
 

@@ -314,6 +314,30 @@ The extracted whole-ADC deck is slower
    instances in these two cells (every finger and 10 dummies) against 39, and 168
    coupling capacitors. The adc8 and adc10 time-outs are 40 and 100 minutes now.
 
+Magic's flattened cell lost its ports
+   layout/extract.py first flattened the cell with ``flatten -nolabels``, and the
+   extraction came out with no port labels at all, the top cell's included. A plain
+   ``flatten`` keeps them, and the subcells' labels come along with their instance
+   path (ota_0.drain_n), which the script writes as ota_0_drain_n.
+
+Magic's substrate capacitors carry a comment
+   Magic ends each capacitor to the substrate with ``$ **FLOATING``, and the
+   script's reader refused those lines as unparsed capacitors. It now drops text
+   after ``$`` before reading a line.
+
+The first merged-device test could not see the diffusion
+   The deck excited the gates alone, so every drain sat at AC ground and its junction
+   carried no current. A merged device with the first finger's diffusion in place of
+   the sum passed. The deck now excites gate, drain and source in turn, and that
+   slip reads 6.54 against 7.89 fF on the pmos drain.
+
+The merged extraction stalls at typical and 50%
+   With the fingers merged, the slice and the adc8 run at typical and 50% stop at
+   2.054 us with the 4 ns step, in the comparator's regeneration, as the per-finger
+   slice did at commit 5efb8a1. The 3 ns rerun passes, with codes and resolved
+   codes equal to the per-finger run, so the rerun stays as it is (the stall notes
+   above give the mechanism).
+
 Model and flow
 --------------
 

@@ -311,3 +311,54 @@ their fixes.
      - Gate tracks ordered inp, bias_p, inn, and the drain tracks of row p3 swapped.
        The couplings now read 4.16 against 4.38 fF and 8.35 against 8.04 fF.
      - The extracted couplings before and after in doc/integrator.rst.
+
+Fourth round
+------------
+
+The landed sources were run and read again: a clean-clone CI, whole-ADC runs with
+sequences that no bench uses (reset_n pulsed mid-conversion, the length pin changed
+mid-conversion), which all held, and the kit's mismatch model against the reason
+the plan gave for keeping parallel fingers apart. The architecture did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V6
+     - Every extracted finger was kept apart so that matched units would not share
+       one mismatch draw. The kit's hv MOS draws delvto and factuo with a sigma over
+       sqrt(m l w) of the instance, so a device of the summed width carries its
+       fingers' averaged mismatch, and only the 3 nm dw and dl draws become one.
+       Kept apart, the 74 MOS of the integrator cost 3.10 ms a timepoint on the
+       typical slice, and the second-order mode's stage 2 would push CI past
+       220 CPU-minutes.
+     - high
+     - layout/extract.py extracts each drawn cell flat with Magic and joins MOS
+       that share all four nets and their sizes into one instance with m (OTA 68 to
+       27, integrator 74 to 33), summing each net's diffusion and dropping devices
+       with all terminals on one net. Devices on different nets are never joined.
+       signoff's ``extracted`` keys point at it, so its LVS and capacitance check
+       judge the file that the benches simulate.
+     - tests/test_extract.py (merged devices against their fingers in ngspice,
+       parallel, swapped, distinct and shorted cases, garbled netlists). The
+       side-by-side runs in doc/integrator.rst (codes equal, residues within
+       0.0003 LSB, gain and phase margin equal, offset sigma 2.24 against 2.26 mV
+       on 200 samples) and the slice timings in doc/timing.rst (a timepoint 23%
+       cheaper).
+   * - V7
+     - At 100% of supply the transistors counted 255 with the integrator a step up
+       (resolved 255.995), and the model counted 256, saturated to code 255, with
+       the integrator near zero (255.008). Resolving both from the code printed a
+       difference of 0.9875 LSB where the charge balances agree within 0.013 LSB.
+     - low
+     - The cosim and model testbenches print the decimator's count before
+       saturation with each code, and the adc8 run resolves both sides from their
+       counts and prints code_saturated and model_code_saturated.
+     - tests/test_model.py: both orders of a saturated and an unsaturated side
+       (0.013 LSB apart), a code that does not follow from its count, and the
+       ideal model's full count of 256 from a state above the threshold.

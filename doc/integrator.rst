@@ -385,6 +385,93 @@ more devices, and a 200-sample sigma is itself uncertain by about 5%.
      - 0
      - 0
 
+Extraction with merged fingers
+------------------------------
+
+Every bench simulates the drawn cells from build/layout/ota.spice and
+build/layout/integrator.spice, which layout/extract.py writes after each layout
+build. It runs Magic on the flattened cell with capacitance only and
+``cthresh 0``, and keeps every capacitor that Magic writes (222.6 fF in the OTA and
+326.0 fF in the integrator, as in signoff's own extraction). It then joins MOS
+fingers that share all four nets and have the same model, width and length into one
+instance with the kit's m, and drops devices whose four terminals sit on one net.
+Drain and source may be swapped from finger to finger, so each net keeps the sum of
+its fingers' diffusion areas and perimeters, written per unit beside m. Devices on
+different nets are never joined, so the inp and inn units stay apart, and so do
+the A and B halves of each mirror. The OTA goes from 68 MOS to 27 and the
+integrator from 74 to 33. Each cell's entry in signoff/*.toml points ``extracted``
+at the file, so signoff's LVS matches it against the schematic and its
+capacitance check reads it.
+
+The kit's hv MOS draws delvto and factuo with a sigma over sqrt(m l w) of the
+instance, so a merged device carries the averaged mismatch of its fingers. Only the
+3 nm dw and dl draws become one draw in place of several, which is a few tenths of
+a millivolt of offset against a sigma of about 2.5 mV. The whole-ADC runs sample
+no mismatch at all. tests/test_extract.py simulates four input-pair fingers and two
+cascode fingers against the merged devices that the script writes for them, and the
+drain current and the gate, drain and source capacitances agree within 1e-5, so
+ngspice applies the kit's m and each net keeps its diffusion.
+
+Before the merge was adopted, each bench below ran on the per-finger extraction
+(signoff's own, as CI had it) and on the merged one, on the sources of this
+change, with ``signoff sim`` at the bench's own corner. The AC and loop figures are
+equal to every printed digit.
+
+.. list-table:: Merged against per-finger extraction
+   :header-rows: 1
+
+   * - Figure
+     - Per-finger
+     - Merged
+   * - ota_ac DC gain, typical, slow_hot, fast_cold, slow_cold
+     - 76.454, 75.741, 76.942, 75.892 dB
+     - 76.454, 75.741, 76.942, 75.892 dB
+   * - integrator_loop phase margin, worst phase, same corners
+     - 73.951, 75.676, 71.873, 74.652 deg
+     - 73.951, 75.676, 71.873, 74.652 deg
+   * - ota_offset, 20 samples at typical, seed 1: mean, sigma, mean +/- 3s
+     - 0.31 mV, 2.64 mV, -7.59 to 8.22 mV
+     - -0.17 mV, 2.49 mV, -7.65 to 7.31 mV
+   * - ota_offset, 20 samples at typical, seed 2: mean, sigma, mean +/- 3s
+     - 0.60 mV, 2.16 mV, -5.88 to 7.09 mV
+     - -1.30 mV, 2.12 mV, -7.66 to 5.06 mV
+   * - ota_offset, 200 samples at typical: mean, sigma, mean +/- 3s
+     - 0.25 mV, 2.26 mV, -6.53 to 7.02 mV
+     - -0.13 mV, 2.24 mV, -6.85 to 6.60 mV
+   * - adc8 codes at typical and slow_cold, 10, 50 and 90%
+     - 26, 128, 230 at both
+     - 26, 128, 230 at both
+   * - adc8 resolved codes at typical, 10, 50 and 90%
+     - 25.6198, 128.0175, 230.4068
+     - 25.6198, 128.0172, 230.4068
+   * - adc8 resolved codes at slow_cold, 10, 50 and 90%
+     - 25.6154, 128.0122, 230.4013
+     - 25.6154, 128.0122, 230.4013
+   * - adc8 block simulations for the model, CPU s a run
+     - 57 to 61
+     - 45 to 49
+
+Every code is equal and the resolved codes agree within 0.0003 LSB, against the
+0.02 LSB asked for adoption. The merged typical run at 50% stalled at 2.054 us with
+the 4 ns step and ran through on its 3 ns rerun, as the per-finger one had on
+earlier sources. The offset draws are new numbers for every device, because
+ngspice draws in netlist order from one seeded stream and the merged netlist holds
+fewer instances, so the samples differ one by one and only their statistics
+compare. A sigma from 20 samples is uncertain by about 16% (0.4 mV), and the
+merged sigma sits 0.15 and 0.04 mV below the per-finger one on the two seed sets.
+The means of 20 samples parted by up to 1.9 mV, so both extractions were also run
+with ``--samples 200``, where the sigmas are 2.24 and 2.26 mV and the means part by
+0.37 mV, against 0.23 mV of sampling uncertainty in that difference. The offset
+bench took 80 CPU s merged and 131 CPU s per-finger for the 200 samples.
+
+``make reference`` was run on both extractions at typical and slow_cold with 10, 50
+and 90% of supply. The largest residue differences against the tight reference were
+0.036, 0.045 and 0.061 mV merged against 0.036, 0.043 and 0.061 mV per-finger at
+typical, and 0.116, 0.072 and 0.094 mV against 0.115, 0.074 and 0.092 mV at
+slow_cold, with no decision differing away from the threshold in either. Both
+extractions miss the check's 0.1 mV at slow_cold and 10% by the same amount, as the
+bench already did before the merge (doc/timing.rst).
+
 Faults
 ------
 

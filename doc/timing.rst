@@ -87,6 +87,83 @@ costs more on the extraction, though (1.42 against 1.16 CPU seconds a clock at a
 4 ns step), because it holds 238 MOS devices with the layout's dummies against 168
 on the schematic, and 320 capacitors against 29.
 
+Merged parallel fingers
+-----------------------
+
+The drawn cells are simulated on the project's own extraction, in which
+layout/extract.py joins the MOS fingers that share all four nets (doc/integrator.rst,
+"Extraction with merged fingers"). The OTA and the integrator then hold 33 MOS
+instances in place of 74, and every instance of the kit's hv MOS carries its own
+copy of the model card, so a timepoint costs about a quarter less.
+
+``signoff sim CONFIG adc_slice --corner typical`` ran once on each extraction, on
+the sources of this change, with the per-finger run taking signoff's own
+extraction (the main configuration without its ``extracted`` keys). The merged
+slice stalled at 2.054 us with the 4 ns step, as the per-finger slice did at commit
+5efb8a1, so its counts are those of the 3 ns rerun and its CPU time covers both.
+
+.. list-table:: make slice on both extractions, typical, 50% of supply
+   :header-rows: 1
+
+   * - Extraction
+     - CPU s
+     - CPU s a clock
+     - Reruns
+     - Accepted a clock
+     - Rejected a clock
+     - Iterations a timepoint
+   * - Per-finger, 4 ns step
+     - 40.4
+     - 1.115
+     - 0
+     - 280.2
+     - 79.5
+     - 3.91
+   * - Merged, 4 ns step and its 3 ns rerun
+     - 43.4
+     - 1.197
+     - 1 (stall at 2.054 us)
+     - 310.5
+     - 81.5
+     - 3.78
+
+The bench's slice at 50% is therefore no faster, because of its rerun. To compare
+the cost of a timepoint, the same decks were timed as whole ngspice processes, each
+from a copy of its run folder: the slice at 10% of supply with the 4 ns step, where
+neither extraction stalls (the candidate decks of the reference runs in
+doc/integrator.rst), and the slice at 50% with the 3 ns step on both. Each pair ran
+in turn, merged and per-finger, three times after a warm-up run of each, with no
+other job of ours on the machine.
+
+.. list-table:: Whole-process CPU seconds of the typical slice, minimum and median of three
+   :header-rows: 1
+
+   * - Deck
+     - Per-finger
+     - Merged
+     - Merged over per-finger, median of the pairwise ratios (range)
+     - Timepoints, accepted and rejected, per-finger and merged
+     - Newton iterations, per-finger and merged
+   * - 10% of supply, 4 ns step
+     - 38.2, 39.3
+     - 29.2, 29.8
+     - 0.765 (0.758 to 0.814)
+     - 12,714 and 12,710
+     - 49,149 and 49,162
+   * - 50% of supply, 3 ns step
+     - 41.9, 42.4
+     - 32.2, 32.7
+     - 0.768 (0.764 to 0.779)
+     - 14,174 and 14,211
+     - 53,665 and 53,671
+
+The merged extraction takes the same timepoints and iterations to within 0.3%,
+and each timepoint costs 2.34 against 3.09 ms at 10% and 2.30 against 2.99 ms at
+50% (median CPU over all timepoints, model loading included). That is 1.08 and
+0.82 CPU seconds a clock at 10%, per-finger and merged. The block simulations that
+each adc8 run makes for the model took 45 to 49 CPU s merged against 57 to 61
+per-finger, and the 200-sample offset run 80 against 131 CPU s.
+
 The clock's edges
 -----------------
 

@@ -115,6 +115,7 @@ module model_tb;
     logic [9:0] code;
     logic       code_valid;
     logic       code_long;
+    logic [10:0] count;
     real        vin;
     real        fraction;
     real        release_ns = 0.0;
@@ -196,14 +197,19 @@ module model_tb;
             fraction_count++;
         end
 
+    // The count before saturation, read ahead of the load edge
+    always @(posedge clock)
+        if (logic_core.counter.load) count = logic_core.counter.total;
+
     // Each code with the integrator output at the load edge, which the model changes
     // only on falling edges.
     always @(posedge clock) begin
         #1;
         if (code_valid) begin
-            $display("code index=%0d time_ns=%0.1f code=%0d long=%0d fraction=%0.9f state=%0.9e",
+            $display("code index=%0d time_ns=%0.1f code=%0d long=%0d fraction=%0.9f state=%0.9e count=%0d",
                      codes, $realtime, code, code_long,
-                     fraction_sum / ((fraction_count > 0) ? fraction_count : 1), modulator.state);
+                     fraction_sum / ((fraction_count > 0) ? fraction_count : 1), modulator.state,
+                     count);
             codes++;
             fraction_sum = 0.0;
             fraction_count = 0;

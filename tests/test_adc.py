@@ -76,7 +76,7 @@ def test_sensor_pwl_steps_in_phase_two_and_repeats_with_its_seed():
 LOG = """\
 Circuit: Vasil-count whole ADC
 code_valid                                   0
-code_valid time_ns=95755.120 code=128 code_long=0
+code_valid time_ns=95755.120 code=128 code_long=0 count=128
 adc_code_time_s = 9.575512e-05
 adc_vdda_current_a = -1.2e-04
 adc_vddd_current_a = -5e-06
@@ -85,9 +85,9 @@ adc_vddd_current_a = -5e-06
 
 def test_read_log_known_answer():
     codes, values = adc.read_log(LOG)
-    assert codes == [(pytest.approx(95.75512e-6), 128, 0)]
+    assert codes == [(pytest.approx(95.75512e-6), 128, 0, 128)]
     assert values["adc_vdda_current_a"] == -1.2e-4
-    assert adc.first_code(codes, 8) == (pytest.approx(95.75512e-6), 128)
+    assert adc.first_code(codes, 8) == (pytest.approx(95.75512e-6), 128, 128)
 
 
 def test_read_log_refuses_garbled_lines():
@@ -97,6 +97,8 @@ def test_read_log_refuses_garbled_lines():
         adc.read_log(LOG.replace("time_ns=95755.120", "time_ns=soon"))
     with pytest.raises(adc.BenchError):
         adc.read_log(LOG.replace("-1.2e-04", "$&vdda_current"))
+    with pytest.raises(adc.BenchError):
+        adc.read_log(LOG.replace(" count=128", ""))
 
 
 def test_first_code_needs_a_code_of_the_right_length():

@@ -80,12 +80,14 @@ def test_stimulus_times_rise():
 
 
 def test_read_codes_refuses_a_garbled_line():
-    good = "code index=0 time_ns=94231.7 code=95 long=0 fraction=0.370000000 state=-2.1e-01"
-    assert model.read_codes(good) == [(95, 0.37, pytest.approx(94231.7e-9), -0.21)]
+    good = "code index=0 time_ns=94231.7 code=95 long=0 fraction=0.370000000 state=-2.1e-01 count=95"
+    assert model.read_codes(good) == [(95, 0.37, pytest.approx(94231.7e-9), -0.21, 95)]
     with pytest.raises(model.ModelError):
-        model.read_codes("code index=0 time_ns=94231.7 code=x long=0 fraction=0.37 state=0")
+        model.read_codes("code index=0 time_ns=94231.7 code=x long=0 fraction=0.37 state=0 count=95")
     with pytest.raises(model.ModelError):
-        model.read_codes("code index=0 time_ns=94231.7 code=95 long=0 fraction=0.37")
+        model.read_codes("code index=0 time_ns=94231.7 code=95 long=0 fraction=0.37 count=95")
+    with pytest.raises(model.ModelError):
+        model.read_codes("code index=0 time_ns=94231.7 code=95 long=0 fraction=0.37 state=0")
 
 
 def test_ideal_model_gives_the_ideal_count(tmp_path):
@@ -107,15 +109,49 @@ RATIO = 0.25
 
 def conversion(folder, bits, fraction, x0=0.0, **parameters):
     defines = {"VDDA": VDDA, "RESET_STATE": x0, "RELEASE_STATE": x0, **parameters}
-    code, _, _, state = model.run_model(folder, "known", defines, bits, 1, fraction)[0]
+    code, _, _, state, count = model.run_model(folder, "known", defines, bits, 1, fraction)[0]
+    assert code == min(count, (1 << bits) - 1)
     return code, state
 
 
 @pytest.mark.parametrize("fraction", [0.1, 0.37, 0.5, 0.9])
 def test_resolved_code_of_the_ideal_model(tmp_path, fraction):
     code, state = conversion(tmp_path, 8, fraction, x0=2e-3)
-    resolved = model.residue_lsb(code, state, VDDA, RATIO)
+    resolved = model.residue_lsb(code, code, state, VDDA, RATIO, 8)
     assert resolved == pytest.approx(256 * fraction + 2e-3 / (RATIO * VDDA), abs=1e-6)
+
+
+# At full scale the transistors counted 255 with the integrator a step up, and the
+# model 256, saturated to 255, with the integrator near zero (vdda 3.3 V, a = 1/4).
+FULL_SCALE_HIGH_STATE = 0.995 * RATIO * 3.3
+FULL_SCALE_LOW_STATE = 0.008 * RATIO * 3.3
+
+
+@pytest.mark.parametrize("transistors, model_side", [
+    ((255, 255, FULL_SCALE_HIGH_STATE), (255, 256, FULL_SCALE_LOW_STATE)),
+    ((255, 256, FULL_SCALE_LOW_STATE), (255, 255, FULL_SCALE_HIGH_STATE)),
+])
+def test_saturated_count_is_resolved_from_the_count(transistors, model_side):
+    resolved = [model.residue_lsb(code, count, state, 3.3, RATIO, 8)
+                for code, count, state in (transistors, model_side)]
+    assert sorted(resolved) == [pytest.approx(255.995), pytest.approx(256.008)]
+    assert abs(resolved[0] - resolved[1]) == pytest.approx(0.013, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, count, bits", [(255, 254, 8), (255, 257, 8), (254, 256, 8), (1023, 255, 10),
+                                               (0, -1, 8)])
+def test_code_that_does_not_follow_from_its_count_fails(code, count, bits):
+    with pytest.raises(model.ModelError):
+        model.residue_lsb(code, count, 0.0, 3.3, RATIO, bits)
+
+
+def test_full_count_reaches_the_printout(tmp_path):
+    # From a state above the threshold every bit at the top of the range is 1, so 256
+    # ones load as code 255, and from one below it the first bit is 0
+    high = {"VDDA": 3.0, "RESET_STATE": 1e-3, "RELEASE_STATE": 1e-3}
+    low = {"VDDA": 3.0, "RESET_STATE": -1e-3, "RELEASE_STATE": -1e-3}
+    assert model.run_model(tmp_path, "full", high, 8, 1, 1.0)[0][0::4] == (255, 256)
+    assert model.run_model(tmp_path, "short", low, 8, 1, 1.0)[0][0::4] == (255, 255)
 
 
 @pytest.mark.parametrize("offset, code", [(20e-3, 518), (-20e-3, 506)])
@@ -124,7 +160,7 @@ def test_ota_offset_adds_to_the_input(tmp_path, offset, code):
     found, state = model.run_model(tmp_path, "offset", {"VDDA": 3.3, "OTA_OFFSET": offset},
                                    10, 1, 0.5)[0][0::3]
     assert found == code
-    assert model.residue_lsb(found, state, 3.3, RATIO) == pytest.approx(
+    assert model.residue_lsb(found, found, state, 3.3, RATIO, 10) == pytest.approx(
         512 + 1024 * offset / 3.3, abs=1e-6)
 
 

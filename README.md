@@ -93,7 +93,8 @@ make          # Python packages, the logic for d_cosim, the layouts, and an 8-bi
 make test     # pytest, then signoff run on each configuration in signoff/, the drawn cells beside the main one
 ```
 
-`make layout` draws the OTA and the integrator into build/layout, `make slice` times a
+`make layout` draws the OTA and the integrator into build/layout and extracts them with
+their parallel fingers merged (layout/extract.py), `make slice` times a
 20-clock slice of the whole-ADC deck, `make reference CORNER=... VIN=...` compares that
 slice with a tight-tolerance run of it, `make logic` runs the logic benches in Icarus,
 `make model` runs the model with slow_hot block parameters, `make flow` takes the
