@@ -197,7 +197,7 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - ota_offset
      - within 13 mV
-     - -7.6 to 8.2 mV
+     - -7.6 to 7.3 mV
      - typical, mean +/- 3s of 20
      - extraction
      - CI
@@ -370,8 +370,8 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit 8916327, which
-ended SIGNOFF PASS for every configuration in 34 min 47 s on 8 cores. The model rows
+CI is the `signoff run` of `.ci/run` on a clean clone of commit e81827b, which
+ended SIGNOFF PASS for every configuration in 25 min 16 s on 8 cores. The model rows
 are from the model bench that it ran at slow_hot, and the plots below come from
 ``make plots`` on commit 3b6d854 (the plots run), which has the same model, circuits
 and layouts and gave the same model figures.
@@ -384,8 +384,11 @@ the model 0.003 to 0.007 LSB less, and the worst difference over the four corner
 was 0.015 LSB (fast_cold, 90%). The row catches a model that is a clock off, has a
 wrong capacitor ratio or loses a step, not a small parameter error, because the
 transistors themselves sit within about 0.03 LSB of the ideal loop there. At 100%
-the count saturates, so the resolved value means nothing there, and the two differ
-by 0.99 LSB in that run. No row reads it at the scale ends.
+the model counts 256 ones, which load as code 255, and the transistors count 255
+with the integrator a step up. Each side is resolved from its count before
+saturation, which the testbenches print beside the code, so the run gives 256.008
+for the model and 255.995 for the transistors, 0.0125 LSB apart, and prints
+model_code_saturated = 1. No row reads that input.
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
@@ -571,7 +574,7 @@ switching activity.
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit 8916327
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit e81827b
    :header-rows: 1
 
    * - Block
@@ -617,9 +620,8 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI took 34.8 minutes on 8 cores and 192 CPU-minutes, against the aim of 30
-  minutes and the 180 CPU-minutes that would leave a second-order mode room on a
-  2-core machine (doc/timing.rst). The 14 adc8 runs and the three adc10 runs hold it
-  there.
+- CI took 25.3 minutes on 8 cores and 131.6 CPU-minutes (doc/timing.rst), within
+  the aim of 30 minutes, and on a 2-core machine about 66 minutes of CI's 120. The
+  14 adc8 runs and the three adc10 runs hold most of it.
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),
   not the kit's newer ones.

@@ -37,7 +37,7 @@ project's own rows too, and names the run behind each figure.
 | modulator_power | at most 0.7 mW | 0.350 mW | typical, 50% | extraction |
 | ota_dc_gain | at least 60 dB | 75.7 dB | slow_hot | extraction |
 | ota_phase_margin | at least 60 deg | 71.9 deg | fast_cold, reset | extraction |
-| ota_offset | within 13 mV (mean +/- 3s of 20) | -7.6 to 8.2 mV | typical | extraction |
+| ota_offset | within 13 mV (mean +/- 3s of 20) | -7.6 to 7.3 mV | typical | extraction |
 | model_agreement | at most 1 LSB | 0 LSB | typical, 10, 50 and 90% | model against extraction |
 | model_inl | at most 1 LSB | 0.056 LSB | slow_hot | model |
 | model_sndr (stretch) | at least 54 dB | 58.8 dB | slow_hot, -3 dBFS 200 Hz | model |
@@ -56,9 +56,11 @@ layout/centroid.py hold the drawn OTA's common centroid (pair and mirror centroi
 0 um, no metal over the input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-8916327, which took 34.8 minutes and 192 CPU-minutes on 8 cores. All three
-configurations ended SIGNOFF PASS, signoff/pending is empty, each of the seven
-planted faults was caught, and no whole-ADC run was rerun.
+e81827b, which took 25.3 minutes and 131.6 CPU-minutes (user plus system) on 8
+cores. All three configurations ended SIGNOFF PASS, signoff/pending is empty, each
+of the seven planted faults was caught, and no whole-ADC run was rerun. The drawn
+cells are simulated on the project's own extraction with parallel fingers merged,
+adopted after a side-by-side run against the per-finger one (doc/integrator.rst).
 
 ## Use
 
