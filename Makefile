@@ -39,8 +39,8 @@ build/layout/integrator.gds: layout/integrator.tcl build/layout/ota.gds
 	test -s $@
 
 # flat extraction with parallel fingers merged, which every bench simulates
-build/layout/%.spice: build/layout/%.gds layout/extract.py circuits/%.sp
-	$(PYTHON) layout/extract.py $* $< --schematic circuits/$*.sp --out $@
+build/layout/%.spice: build/layout/%.gds layout/extract.py analysis/spice.py circuits/%.sp
+	$(PYTHON) -m layout.extract $* $< --schematic circuits/$*.sp --out $@
 
 # crossings and the long offset run, outside CI
 crossings: python rtl layout

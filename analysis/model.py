@@ -50,10 +50,7 @@ class ModelError(RuntimeError):
 
 def spice_length(text):
     """A length such as 12.86u, in um."""
-    scales = {"u": 1.0, "n": 1e-3, "m": 1e3}
-    if text[-1].lower() in scales:
-        return float(text[:-1]) * scales[text[-1].lower()]
-    return float(text) * 1e6
+    return spice.number(text) * 1e6
 
 
 def capacitor_units(path, nodes):

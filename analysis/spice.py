@@ -11,10 +11,21 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 STOP_MARKERS = ("failed!", "Error:", "ERROR", "Unable to open")
 LOG_ERRORS = STOP_MARKERS + ("Timestep too small",)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def number(text):
+    """A netlist number with its scale suffix, such as 1.52p, 0.60608m or 2meg."""
+    match = NUMBER.match(text)
+    if not match:
+        raise SpiceError(f"unparsed number: {text!r}")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
 def write_spiceinit(folder):

@@ -4,15 +4,13 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
+from analysis.spice import SpiceError, number
+
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 AREAS = {"d": ("ad", "pd"), "s": ("as", "ps")}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 MAGIC_SCRIPT = """crashbackups stop
 drc off
@@ -35,15 +33,8 @@ quit -noprompt
 """
 
 
-class ExtractionError(RuntimeError):
+class ExtractionError(SpiceError):
     pass
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ExtractionError(f"unparsed number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
 def node_name(name):
@@ -100,7 +91,7 @@ def read_netlist(text):
         elif head.startswith("c"):
             if len(words) != 4:
                 raise ExtractionError(f"unparsed capacitor: {line!r}")
-            capacitors.append((words[0], node_name(words[1]), node_name(words[2]), value(words[3])))
+            capacitors.append((words[0], node_name(words[1]), node_name(words[2]), number(words[3])))
         else:
             raise ExtractionError(f"unexpected statement: {line!r}")
     if ports is None or not ended:
@@ -113,7 +104,7 @@ def shorted(device):
 
 
 def laid_out(device):
-    """The kit's estimate of layout parasitics is off in an extraction."""
+    """An extraction carries the layout's parasitics, so the kit's pre-layout estimate is off."""
     if device["model"] not in MOS_MODELS:
         return device
     return {**device, "parameters": {**device["parameters"], "pre_layout": "0"}}
@@ -148,14 +139,14 @@ def merge_parallel(devices):
         totals = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
         zero = {key: set() for key in totals}
         for finger in fingers:
-            units = value(finger["parameters"].get("m", "1"))
+            units = number(finger["parameters"].get("m", "1"))
             count += units
             drain = finger["nets"][0]
             sides = ("d", "s") if drain == first else ("s", "d")
             for side, target in zip(sides, ("d", "s")):
                 for size, total in zip(AREAS[side], AREAS[target]):
-                    totals[total] += units * value(finger["parameters"].get(size, "0"))
-                    zero[total].add(value(finger["parameters"].get(size, "0")) == 0)
+                    totals[total] += units * number(finger["parameters"].get(size, "0"))
+                    zero[total].add(number(finger["parameters"].get(size, "0")) == 0)
         # The kit computes a diffusion given as 0 from its own formula, so such a
         # finger cannot be summed with a drawn one.
         mixed = [key for key, seen in zero.items() if len(seen) > 1]
@@ -239,7 +230,7 @@ def main():
                     "layout/extract.py")
         kept_mos = sum(device["model"] in MOS_MODELS for device in kept)
         args.out.write_text(write_netlist(args.cell, wanted, kept, capacitors, note))
-    except (ExtractionError, OSError) as error:
+    except (SpiceError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     print(f"{args.cell}: {mos} MOS extracted, {kept_mos} written, "

@@ -24,14 +24,16 @@ def merged(*lines, ports="a b vss"):
     return extract.merge_parallel(devices)
 
 
-def test_values_with_suffixes():
-    assert extract.value("1.52p") == pytest.approx(1.52e-12)
-    assert extract.value("0.60608m") == pytest.approx(6.0608e-4)
-    assert extract.value("2meg") == pytest.approx(2e6)
-    assert extract.value("3.5u") == pytest.approx(3.5e-6)
-    assert extract.value("4e-15") == pytest.approx(4e-15)
-    with pytest.raises(extract.ExtractionError):
-        extract.value("1.5q")
+def test_numbers_with_suffixes():
+    assert spice.number("1.52p") == pytest.approx(1.52e-12)
+    assert spice.number("0.60608m") == pytest.approx(6.0608e-4)
+    assert spice.number("2meg") == pytest.approx(2e6)
+    assert spice.number("3.5u") == pytest.approx(3.5e-6)
+    assert spice.number("4e-15") == pytest.approx(4e-15)
+    assert spice.number("12") == 12.0
+    for text in ("1.5q", "u", "", "1.2.3p"):
+        with pytest.raises(spice.SpiceError):
+            spice.number(text)
 
 
 def test_parallel_fingers_become_one_device_with_summed_diffusion():
@@ -44,10 +46,10 @@ def test_parallel_fingers_become_one_device_with_summed_diffusion():
     assert parameters["m"] == "2"
     assert parameters["pre_layout"] == "0"
     # net a: 1p as drain of X0 and 7p as source of X1, net b: 2p and 3p
-    assert extract.value(parameters["ad"]) == pytest.approx(4e-12)
-    assert extract.value(parameters["as"]) == pytest.approx(2.5e-12)
-    assert extract.value(parameters["pd"]) == pytest.approx(6.5e-6)
-    assert extract.value(parameters["ps"]) == pytest.approx(4e-6)
+    assert spice.number(parameters["ad"]) == pytest.approx(4e-12)
+    assert spice.number(parameters["as"]) == pytest.approx(2.5e-12)
+    assert spice.number(parameters["pd"]) == pytest.approx(6.5e-6)
+    assert spice.number(parameters["ps"]) == pytest.approx(4e-6)
 
 
 def test_source_side_first_orders_the_merged_device_the_same():
@@ -55,8 +57,8 @@ def test_source_side_first_orders_the_merged_device_the_same():
                     device("X1", "b g a vss", diffusion="ad=1p pd=2u as=2p ps=3u"),
                     ports="a b g vss")
     assert result[0]["nets"] == ["a", "g", "b", "vss"]
-    assert extract.value(result[0]["parameters"]["ad"]) == pytest.approx(2e-12)
-    assert extract.value(result[0]["parameters"]["as"]) == pytest.approx(1e-12)
+    assert spice.number(result[0]["parameters"]["ad"]) == pytest.approx(2e-12)
+    assert spice.number(result[0]["parameters"]["as"]) == pytest.approx(1e-12)
 
 
 def test_devices_on_different_nets_or_sizes_stay_apart():
@@ -110,7 +112,7 @@ def test_diffusion_given_on_some_fingers_only_fails():
     "+ a b\n.subckt flat a\n.ends\n",
 ])
 def test_garbled_netlist_fails(text):
-    with pytest.raises(extract.ExtractionError):
+    with pytest.raises(spice.SpiceError):
         extract.read_netlist(text)
 
 
@@ -138,10 +140,10 @@ def test_merged_devices_simulate_as_their_fingers(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is needed for this check"
     case = (ROOT / "tests" / "cases" / "merged_device.sp").read_text()
-    blocks = re.findall(r"(?ms)^\.subckt (\w+)_fingers .*?^\.ends$", case)
-    assert blocks == ["pmos", "nmos"]
+    blocks = re.findall(r"(?ms)^\.subckt \w+_fingers .*?^\.ends$", case)
+    assert [block.split()[1] for block in blocks] == ["pmos_fingers", "nmos_fingers"]
     merged_cells = []
-    for block in re.findall(r"(?ms)^\.subckt \w+_fingers .*?^\.ends$", case):
+    for block in blocks:
         ports, devices, capacitors = extract.read_netlist(block)
         name = block.split()[1].replace("_fingers", "_merged")
         result = extract.merge_parallel(devices)
