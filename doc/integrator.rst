@@ -413,9 +413,11 @@ drain current and the gate, drain and source capacitances agree within 1e-5, so
 ngspice applies the kit's m and each net keeps its diffusion.
 
 Before the merge was adopted, each bench below ran on the per-finger extraction
-(signoff's own, as CI had it) and on the merged one, on the sources of this
-change, with ``signoff sim`` at the bench's own corner. The AC and loop figures are
-equal to every printed digit.
+(signoff's own, as CI had it) and on the merged one, with ``signoff sim`` at the
+bench's own corner, on the working tree that became commit e81827b. The adc8 and
+reference runs were made before that commit's count printout reached the
+testbenches, which changes no code or residue. The AC and loop figures are equal to
+every printed digit.
 
 .. list-table:: Merged against per-finger extraction
    :header-rows: 1

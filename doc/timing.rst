@@ -97,7 +97,7 @@ instances in place of 74, and every instance of the kit's hv MOS carries its own
 copy of the model card, so a timepoint costs about a quarter less.
 
 ``signoff sim CONFIG adc_slice --corner typical`` ran once on each extraction, on
-the sources of this change, with the per-finger run taking signoff's own
+the working tree that became commit e81827b, with the per-finger run taking signoff's own
 extraction (the main configuration without its ``extracted`` keys). The merged
 slice stalled at 2.054 us with the 4 ns step, as the per-finger slice did at commit
 5efb8a1, so its counts are those of the 3 ns rerun and its CPU time covers both.
