@@ -370,8 +370,8 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit e81827b, which
-ended SIGNOFF PASS for every configuration in 25 min 16 s on 8 cores. The model rows
+CI is the `signoff run` of `.ci/run` on a clean clone of commit ffcf71c, which
+ended SIGNOFF PASS for every configuration in 25 min 18 s on 8 cores. The model rows
 are from the model bench that it ran at slow_hot, and the plots below come from
 ``make plots`` on commit 3b6d854 (the plots run), which has the same model, circuits
 and layouts and gave the same model figures.
@@ -574,7 +574,7 @@ switching activity.
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit e81827b
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit ffcf71c
    :header-rows: 1
 
    * - Block
@@ -620,8 +620,9 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI took 25.3 minutes on 8 cores and 131.6 CPU-minutes (doc/timing.rst), within
-  the aim of 30 minutes, and on a 2-core machine about 66 minutes of CI's 120. The
-  14 adc8 runs and the three adc10 runs hold most of it.
+- CI took 25.3 minutes on 8 cores and 142.0 CPU-minutes with one stalled run
+  rerun (131.6 in the CI before it, with none), within the aim of 30 minutes and
+  about 71 minutes of CI's 120 on a 2-core machine (doc/timing.rst). The 14 adc8
+  runs and the three adc10 runs hold most of it.
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),
   not the kit's newer ones.

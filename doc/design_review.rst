@@ -349,8 +349,9 @@ the plan gave for keeping parallel fingers apart. The architecture did not chang
        side-by-side runs in doc/integrator.rst (codes equal, residues within
        0.0003 LSB, gain and phase margin equal, offset sigma 2.24 against 2.26 mV
        on 200 samples) and the slice timings in doc/timing.rst (a timepoint 23%
-       cheaper). The CI of commit e81827b took 25.3 minutes and 131.6 CPU-minutes
-       on 8 cores.
+       cheaper). The CIs of commits e81827b and ffcf71c took 25.3 minutes on 8
+       cores and 131.6 and 142.0 CPU-minutes (the second with one stalled run
+       rerun).
    * - V7
      - At 100% of supply the transistors counted 255 with the integrator a step up
        (resolved 255.995), and the model counted 256, saturated to code 255, with

@@ -364,67 +364,84 @@ code 128 (ideal 128, the model 128) in 912 s of wall time, with up to three othe
 whole-ADC runs of ours beside it. That is the run which CI has retried twice, and
 the two reruns took 13.1 of its 15.2 minutes.
 
-The same run went through without a stall in the CIs of commits 8916327 and
-e81827b, and so did every other whole-ADC run there, although the merged
-extraction's adc8 run at typical and 50% stalled once in the side-by-side runs of
-doc/integrator.rst. Whether a run stalls depends on its step history,
+The same run went through without a stall in the CIs of commits 8916327,
+e81827b and ffcf71c. The merged extraction's adc8 run at typical and 50% stalled
+once in the side-by-side runs of doc/integrator.rst and not in either CI, and in the
+CI of ffcf71c the adc8 run at fast_cold and 90% stalled and passed on its 3 ns
+rerun, where the CI of e81827b on the same circuits, layout and deck had run it
+through. Whether a run stalls depends on its step history,
 which any change to the circuits, the layout or the deck moves, so one clean CI does
 not show that the stall is gone.
 
 CPU budget of CI
 ----------------
 
-The whole ``.ci/run`` on a clean clone of commit e81827b, with a copy of the
-shared folder beside it, an empty HOME and CI=true, took 25 min 16 s of wall time
-on 8 cores and 131.6 CPU-minutes (130.2 user and 1.3 system, from ``time``). Every
-configuration ended SIGNOFF PASS, and no whole-ADC run stalled, so none was rerun
-(timestep_retries 0 in all 17). signoff's spec check of the main configuration took
-1192 s and its fault check 309 s, and the two drawn cells' configurations finished
-beside it. On a 2-core machine the same work comes to about 66 minutes of CI's 120.
+The whole ``.ci/run`` on a clean clone of commit ffcf71c, with a copy of the
+shared folder beside it, an empty HOME and CI=true, took 25 min 18 s of wall time
+on 8 cores and 142.0 CPU-minutes (140.6 user and 1.4 system, from ``time``). Every
+configuration ended SIGNOFF PASS. One whole-ADC run stalled (adc8 at fast_cold and
+90%) and was rerun with the 3 ns step, which took 621 s against about 330 s for its
+neighbours, and the other 16 ran through. signoff's spec check of the main
+configuration took 1248 s and its fault check 256 s, and the two drawn cells'
+configurations finished beside it. On a 2-core machine the same work comes to about
+71 minutes of CI's 120.
+
+The CI of commit e81827b, whose code differs from ffcf71c only in the reader of
+netlist numbers (the extracted netlists hold the same devices and capacitors), took
+25 min 16 s and 131.6 CPU-minutes (130.2 user and 1.3 system) with no rerun. The
+two CIs bracket the 140 CPU-minutes aimed at for this extraction: the rerun costs
+about 5 CPU-minutes, and the other adc8 runs took about 8% longer in the second
+(293 to 339 s against 265 to 330 s), which is the run-to-run spread of this machine.
 
 The wall time of each run below is from the first to the last file of its run
 folder. Each run is one ngspice or Icarus thread, and with seven jobs and the two
 light configurations on 8 cores a run's CPU time is close to its wall time (the
 typical slice costs the same CPU a clock alone as with eight running at once).
 
-.. list-table:: Runs of the CI of commit e81827b, merged extraction, against commit 8916327, per-finger
+.. list-table:: Runs of the CIs of commits ffcf71c and e81827b, merged extraction, against commit 8916327, per-finger
    :header-rows: 1
 
    * - Run
      - Count
+     - Wall time of one, ffcf71c
      - Wall time of one, e81827b
      - Wall time of one, 8916327
-     - CPU minutes in all, about, e81827b and 8916327
+     - CPU minutes in all, about, ffcf71c, e81827b and 8916327
    * - adc10 at 10, 50 and 90%, typical
      - 3
+     - 929, 986 and 933 s
      - 901, 950 and 892 s
      - 1377, 1459 and 1369 s
-     - 46 and 70
+     - 47, 46 and 70
    * - adc8 at the four corners and the scale ends, with block simulations and model
      - 14
+     - 293 to 339 s, and 621 s for fast_cold at 90% (rerun once), of which 41 to 51 CPU s are block simulations
      - 265 to 330 s, of which 40 to 51 CPU s are block simulations
      - 384 to 491 s, of which 61 to 73 CPU s are block simulations
-     - 68 and 103
+     - 78, 68 and 103
    * - model at slow_hot
      - 1
+     - 268 s
      - 247 s
      - 274 s
-     - 4 and 5
+     - 4, 4 and 5
    * - fault check (the model under the tail fault, the OTA faults at every corner,
        the layout and logic faults)
      - 1
+     - 256 s
      - 309 s
      - 306 s
-     - about 8 and 8
+     - about 7, 8 and 8
    * - flow, on two cores
      - 1
+     - 97 s
      - 79 s
      - 78 s
-     - 3 and 3
+     - 3, 3 and 3
 
-The merge took 60 CPU-minutes off the CI of commit 8916327 (191.9 CPU-minutes, 34 min
-47 s), and about 38 against the 170 CPU-minutes of a later clean CI of commit
-3183a59 on the same sources. A stall still costs its rerun from the start, about 5
+The merge took 50 to 60 CPU-minutes off the CI of commit 8916327 (191.9
+CPU-minutes, 34 min 47 s), and 28 to 38 against the 170 CPU-minutes of a later clean
+CI of commit 3183a59 on the same sources. A stall still costs its rerun from the start, about 5
 CPU-minutes for an adc8 run and 15 for an adc10 run. The earlier figures are kept
 below.
 

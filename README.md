@@ -56,9 +56,10 @@ layout/centroid.py hold the drawn OTA's common centroid (pair and mirror centroi
 0 um, no metal over the input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-e81827b, which took 25.3 minutes and 131.6 CPU-minutes (user plus system) on 8
+ffcf71c, which took 25.3 minutes and 142.0 CPU-minutes (user plus system) on 8
 cores. All three configurations ended SIGNOFF PASS, signoff/pending is empty, each
-of the seven planted faults was caught, and no whole-ADC run was rerun. The drawn
+of the seven planted faults was caught, and one whole-ADC run (adc8 at fast_cold
+and 90%) was rerun after a stall. The drawn
 cells are simulated on the project's own extraction with parallel fingers merged,
 adopted after a side-by-side run against the per-finger one (doc/integrator.rst).
 
