@@ -30,19 +30,30 @@ class BenchError(RuntimeError):
     pass
 
 
-def counted_clocks(bits):
-    if bits not in (8, 10):
-        raise ValueError(f"no {bits}-bit mode")
-    return 1 << bits
+# counted clocks of each mode, by loop order and bits
+MODES = {(1, 8): 256, (1, 10): 1024, (2, 10): 128, (2, 12): 512}
 
 
-def conversion_clocks(bits):
-    return counted_clocks(bits) + CONVERSION_RESET_CLOCKS
+def counted_clocks(bits, order=1):
+    if (order, bits) not in MODES:
+        raise ValueError(f"no {bits}-bit mode of order {order}")
+    return MODES[order, bits]
 
 
-def stop_time(bits, period=PERIOD):
+def long_conversion(bits, order=1):
+    """The long_conversion pin of a mode: the longer of the two lengths of its order."""
+    counted_clocks(bits, order)
+    return int(bits == (10 if order == 1 else 12))
+
+
+def conversion_clocks(bits, order=1):
+    return counted_clocks(bits, order) + CONVERSION_RESET_CLOCKS
+
+
+def stop_time(bits, period=PERIOD, order=1):
     """Supply ramp, reset_n, synchroniser, one whole conversion and a margin."""
-    clocks = 1 + RESET_CLOCKS + 1.25 + SYNCHRONISER_CLOCKS + conversion_clocks(bits) + TRAILING_CLOCKS
+    clocks = (1 + RESET_CLOCKS + 1.25 + SYNCHRONISER_CLOCKS + conversion_clocks(bits, order)
+              + TRAILING_CLOCKS)
     return RAMP + clocks * period
 
 
@@ -75,7 +86,8 @@ def sensor_pwl(level, clocks, seed, period=PERIOD, start=RAMP, sigma=None):
     return points
 
 
-CODE_LINE = re.compile(r"^code_valid time_ns=([0-9]+\.[0-9]+) code=(\d+) code_long=([01]) count=(\d+)\s*$")
+CODE_LINE = re.compile(
+    r"^code_valid time_ns=([0-9]+\.[0-9]+) code=(\d+) code_long=([01]) code_order=([01]) count=(\d+)\s*$")
 VALUE_LINE = re.compile(r"^(adc_\w+) = (\S+)\s*$")
 
 
@@ -89,7 +101,7 @@ def read_log(text):
             if not match:
                 raise BenchError(f"unparsed line: {line!r}")
             codes.append((float(match.group(1)) * 1e-9, int(match.group(2)), int(match.group(3)),
-                          int(match.group(4))))
+                          int(match.group(4)), int(match.group(5))))
         elif line.startswith("adc_"):
             match = VALUE_LINE.match(line)
             if not match:
@@ -117,12 +129,14 @@ def slice_counts(text):
     return counts
 
 
-def first_code(codes, bits):
+def first_code(codes, bits, order=1):
     if not codes:
         raise BenchError("no code_valid arrived")
-    time, code, long_flag, count = codes[0]
-    if long_flag != (bits == 10):
-        raise BenchError(f"code_long is {long_flag} in {bits}-bit mode")
+    time, code, long_flag, order_flag, count = codes[0]
+    if long_flag != long_conversion(bits, order):
+        raise BenchError(f"code_long is {long_flag} in the {bits}-bit mode of order {order}")
+    if order_flag != order - 1:
+        raise BenchError(f"code_order is {order_flag} in the {bits}-bit mode of order {order}")
     return time, code, count
 
 
@@ -130,7 +144,7 @@ def spice_number(value):
     return f"{value:.9g}"
 
 
-def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_step=None):
+def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_step=None, order=1):
     if not VVP.is_file():
         raise BenchError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
 
@@ -140,7 +154,7 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
         link.unlink()
     link.symlink_to(VVP)
 
-    points = sensor_pwl(vin_fraction * vdd, conversion_clocks(bits) + 20, seed)
+    points = sensor_pwl(vin_fraction * vdd, conversion_clocks(bits, order) + 20, seed)
     with open(folder / "sensor.inc", "w") as sensor:
         sensor.write("vsensor sensor_open 0 pwl(\n")
         for time, value in points:
@@ -148,8 +162,9 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
         sensor.write("+ )\n")
 
     parameters = {"vdd": vdd, "vdd_logic": vdd_logic, "vin_fraction": vin_fraction,
-                  "long": int(bits == 10), "conversion_clocks": conversion_clocks(bits),
-                  "stop_time": stop or stop_time(bits)}
+                  "long": long_conversion(bits, order), "order": order - 1,
+                  "conversion_clocks": conversion_clocks(bits, order),
+                  "stop_time": stop or stop_time(bits, order=order)}
     if max_step:
         parameters["max_step"] = max_step
     return spice.corner_deck("benches/adc.sp", parameters,
@@ -173,7 +188,9 @@ def simulate_with_retries(folder, deck):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bits", type=int, choices=(8, 10), required=True)
+    parser.add_argument("--bits", type=int, choices=(8, 10, 12), required=True)
+    parser.add_argument("--order", type=int, choices=(1, 2), default=1,
+                        help="loop order of the mode (second_order pin high for 2)")
     parser.add_argument("--slice", type=int, metavar="CLOCKS",
                         help="time this many clocks after reset instead of judging a conversion")
     parser.add_argument("--vin-fraction", type=float,
@@ -197,7 +214,7 @@ def main(argv=None):
 
     def deck(max_step):
         text = write_run(folder, args.bits, vin_fraction, vdd, vdd_logic, seed, stop=stop,
-                         max_step=max_step)
+                         max_step=max_step, order=args.order)
         return text.replace("\n.endc\n", "\nrusage all\n.endc\n") if args.slice else text
 
     returncode, text, retries = simulate_with_retries(folder, deck)
@@ -219,7 +236,8 @@ def main(argv=None):
     spice.check_log(folder, returncode, text, markers=spice.STOP_MARKERS)
 
     codes, values = read_log(text)
-    time, code, count = first_code(codes, args.bits)
+    counted_clocks(args.bits, args.order)
+    time, code, count = first_code(codes, args.bits, args.order)
     for name in ("adc_code_time_s", "adc_vdda_current_a", "adc_vddd_current_a"):
         if name not in values:
             raise BenchError(f"{name} missing from the log")

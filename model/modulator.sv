@@ -28,6 +28,7 @@ module modulator_model #(
 ) (
     input  logic clock,
     input  logic integrator_reset,
+    input  logic stage2_enable,
     input  real  vin,
     output logic decision
 );

@@ -9,11 +9,14 @@ module adc_logic_reset_tb;
     logic       clock = 1'b0;
     logic       reset_n;
     logic       long_conversion = 1'b0;
+    logic       second_order = 1'b0;
     logic       decision;
     logic       integrator_reset;
-    logic [9:0] code;
+    logic [11:0] code;
     logic       code_valid;
     logic       code_long;
+    logic       code_order;
+    logic       stage2_enable;
     logic [12:0] unknown = '0;
 
     always #(PERIOD_NS / 2.0) clock = ~clock;
@@ -22,16 +25,20 @@ module adc_logic_reset_tb;
         .clock            (clock),
         .reset_n          (reset_n),
         .long_conversion  (long_conversion),
+        .second_order     (second_order),
         .decision         (decision),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .code             (code),
         .code_valid       (code_valid),
-        .code_long        (code_long)
+        .code_long        (code_long),
+        .code_order       (code_order)
     );
 
     modulator_model modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .vin              (0.3),
         .decision         (decision)
     );

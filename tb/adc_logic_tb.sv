@@ -7,11 +7,14 @@ module adc_logic_tb;
     logic       clock = 1'b0;
     logic       reset_n = 1'b0;
     logic       long_conversion = 1'b0;
+    logic       second_order = 1'b0;
     logic       decision;
     logic       integrator_reset;
-    logic [9:0] code;
+    logic [11:0] code;
     logic       code_valid;
     logic       code_long;
+    logic       code_order;
+    logic       stage2_enable;
     real        vin_fraction = 0.5;
 
     int failures = 0;
@@ -26,16 +29,20 @@ module adc_logic_tb;
         .clock            (clock),
         .reset_n          (reset_n),
         .long_conversion  (long_conversion),
+        .second_order     (second_order),
         .decision         (decision),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .code             (code),
         .code_valid       (code_valid),
-        .code_long        (code_long)
+        .code_long        (code_long),
+        .code_order       (code_order)
     );
 
     modulator_model modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .vin              (vin_fraction),
         .decision         (decision)
     );

@@ -112,9 +112,11 @@ module model_tb;
     logic       reset_n = 1'b0;
     logic       decision;
     logic       integrator_reset;
-    logic [9:0] code;
+    logic [11:0] code;
     logic       code_valid;
     logic       code_long;
+    logic       code_order;
+    logic       stage2_enable;
     logic [10:0] count;
     real        vin;
     real        fraction;
@@ -138,11 +140,14 @@ module model_tb;
         .clock            (clock),
         .reset_n          (reset_n),
         .long_conversion  (`LONG),
+        .second_order     (1'b0),
         .decision         (decision),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .code             (code),
         .code_valid       (code_valid),
-        .code_long        (code_long)
+        .code_long        (code_long),
+        .code_order       (code_order)
     );
 
     modulator_model #(
@@ -168,6 +173,7 @@ module model_tb;
     ) modulator (
         .clock            (clock),
         .integrator_reset (integrator_reset),
+        .stage2_enable    (stage2_enable),
         .vin              (vin),
         .decision         (decision)
     );

@@ -23,6 +23,17 @@ def test_stop_time_grows_by_the_extra_counted_clocks():
 def test_stop_time_refuses_other_lengths():
     with pytest.raises(ValueError):
         adc.stop_time(9)
+    with pytest.raises(ValueError):
+        adc.stop_time(12, order=1)
+    with pytest.raises(ValueError):
+        adc.stop_time(8, order=2)
+
+
+def test_second_order_modes_and_their_pins():
+    assert adc.stop_time(12, order=2) - adc.stop_time(10, order=2) == pytest.approx(384 * PERIOD, rel=1e-9)
+    assert adc.stop_time(8) - adc.stop_time(10, order=2) == pytest.approx(128 * PERIOD, rel=1e-9)
+    pins = {(order, bits): adc.long_conversion(bits, order) for order, bits in adc.MODES}
+    assert pins == {(1, 8): 0, (1, 10): 1, (2, 10): 0, (2, 12): 1}
 
 
 def test_code_error_known_answers():
@@ -76,7 +87,7 @@ def test_sensor_pwl_steps_in_phase_two_and_repeats_with_its_seed():
 LOG = """\
 Circuit: Vasil-count whole ADC
 code_valid                                   0
-code_valid time_ns=95755.120 code=128 code_long=0 count=128
+code_valid time_ns=95755.120 code=128 code_long=0 code_order=0 count=128
 adc_code_time_s = 9.575512e-05
 adc_vdda_current_a = -1.2e-04
 adc_vddd_current_a = -5e-06
@@ -85,7 +96,7 @@ adc_vddd_current_a = -5e-06
 
 def test_read_log_known_answer():
     codes, values = adc.read_log(LOG)
-    assert codes == [(pytest.approx(95.75512e-6), 128, 0, 128)]
+    assert codes == [(pytest.approx(95.75512e-6), 128, 0, 0, 128)]
     assert values["adc_vdda_current_a"] == -1.2e-4
     assert adc.first_code(codes, 8) == (pytest.approx(95.75512e-6), 128, 128)
 
@@ -99,6 +110,8 @@ def test_read_log_refuses_garbled_lines():
         adc.read_log(LOG.replace("-1.2e-04", "$&vdda_current"))
     with pytest.raises(adc.BenchError):
         adc.read_log(LOG.replace(" count=128", ""))
+    with pytest.raises(adc.BenchError):
+        adc.read_log(LOG.replace(" code_order=0", ""))
 
 
 def test_first_code_needs_a_code_of_the_right_length():
@@ -107,6 +120,12 @@ def test_first_code_needs_a_code_of_the_right_length():
         adc.first_code([], 8)
     with pytest.raises(adc.BenchError):
         adc.first_code(codes, 10)
+    with pytest.raises(adc.BenchError):
+        adc.first_code(codes, 10, order=2)
+    second, _ = adc.read_log(LOG.replace("code_order=0", "code_order=1"))
+    assert adc.first_code(second, 10, order=2)[1] == 128
+    with pytest.raises(adc.BenchError):
+        adc.first_code(second, 8)
 
 
 def test_slice_counts_read_rusage_and_refuse_a_short_printout():
