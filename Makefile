@@ -4,7 +4,7 @@ SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.t
 RTL := rtl/adc_logic.sv rtl/conversion_control.sv rtl/decimator.sv
 PYTHON ?= python3
 
-.PHONY: all python rtl layout adc logic model flow slice reference crossings offset200 plots test clean
+.PHONY: all python rtl layout adc logic model flow slice reference crossings offset200 plots sweep test clean
 
 all: python rtl adc
 
@@ -41,6 +41,10 @@ build/layout/integrator.gds: layout/integrator.tcl build/layout/ota.gds
 # flat extraction with parallel fingers merged, which every bench simulates
 build/layout/%.spice: build/layout/%.gds layout/extract.py analysis/spice.py circuits/%.sp
 	$(PYTHON) -m layout.extract $* $< --schematic circuits/$*.sp --out $@
+
+# loop equations of the second-order mode, table committed
+sweep: python
+	$(PYTHON) -m analysis.second_order --out doc/second_order_sweep.txt
 
 # crossings and the long offset run, outside CI
 crossings: python rtl layout
