@@ -5,8 +5,9 @@ clock_generator: phase timing, level shifters and supply current
 .param vdd=3.3 vdd_logic=1.2
 .param period=349.7n start=1.5u
 
-xdut clock integrator_reset bit decision phase1 phase1_b phase1_late phase1_late_b
-+ phase2 phase2_b phase2_late phase2_late_b reset reset_b strobe vdda vddd 0 clock_generator
+xdut clock integrator_reset stage2_enable bit decision phase1 phase1_b phase1_late phase1_late_b
++ phase2 phase2_b phase2_late phase2_late_b reset reset_b stage2_reset stage2_reset_b order order_b
++ strobe vdda vddd 0 clock_generator
 
 * ----------------------------------------------------------------------------
 * test circuit
@@ -27,6 +28,11 @@ vclock clock_in 0 pulse(0 {vdd_logic} {start} 1n 1n {period/2-1n} {period})
 xclock_buffer clock clock_in vddd_source 0 sg13g2_buf_1
 vreset reset_in 0 pulse(0 {vdd_logic} {start+period+2n} 1n 1n {3*period} 1)
 xreset_buffer integrator_reset reset_in vddd_source 0 sg13g2_buf_1
+
+* mode, second-order over the reset pulse and first-order from clock 8
+vmode mode_in 0 pwl(0 0 {start+0.25*period} 0 {start+0.25*period+1n} {vdd_logic}
++ {start+8.25*period} {vdd_logic} {start+8.25*period+1n} 0)
+xmode_buffer stage2_enable mode_in vddd_source 0 sg13g2_buf_1
 
 * bit from the comparator's latch, changing after each strobe
 vbit bit_in 0 pulse({vdd} 0 {start+4*period+30n} 1n 1n {period-1n} {2*period})
@@ -71,18 +77,28 @@ xpull pull_drain vddd_source 0 0 sg13_hv_nmos w=4u l=0.45u ng=2
 vload_sense load_drain vcm_ideal 0
 xload load_drain 0 vdda_source vdda_source sg13_hv_pmos w=0.3u l=2u ng=1
 
-* integrator reset gate
+* integrator reset gates
 xreset_gate_n sum reset vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xreset_gate_p sum reset_b vcm vdda_source sg13_hv_pmos w=1u l=0.4u ng=1
+xstage2_gate_n sum2 stage2_reset vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xstage2_gate_p sum2 stage2_reset_b vcm vdda_source sg13_hv_pmos w=1u l=0.4u ng=1
+csum2 sum2 0 0.5p
+
+* bias and park switches
+xorder_gate_n park order_b vcm 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xorder_gate_p park order vcm vdda_source sg13_hv_pmos w=2u l=0.4u ng=1
+cpark park 0 0.3p
 
 .control
 save vdda vddd clock integrator_reset bit decision reset reset_b strobe
++ stage2_enable order order_b stage2_reset stage2_reset_b
 + phase1 phase1_b phase1_late phase1_late_b phase2 phase2_b phase2_late phase2_late_b
 + i(vdda_dut) i(vddd_dut) i(vpull_sense) i(vload_sense)
 tran 0.1n 5.1u
 
 * levels
 let last = length(time) - 1
+let idle_start_mode = 1.2u
 let analog_level = v(vdda)[last]
 let logic_level = v(vddd)[last]
 let half = analog_level/2
@@ -159,6 +175,31 @@ let reset_on = max(reset_rise, reset_b_fall) - integrator_reset_rise
 let reset_off = max(reset_fall, reset_b_rise) - integrator_reset_fall
 let reset_delay_ns = 1e9*max(reset_on, reset_off)
 
+* mode shifter
+meas tran mode_rise when v(stage2_enable)=$&half_logic rise=1
+meas tran mode_fall when v(stage2_enable)=$&half_logic fall=1
+meas tran order_rise when v(order)=$&half rise=1
+meas tran order_b_fall when v(order_b)=$&half fall=1
+meas tran order_fall when v(order)=$&half fall=1
+meas tran order_b_rise when v(order_b)=$&half rise=1
+let mode_delay_ns = 1e9*max(max(order_b_fall, order_rise) - mode_rise, max(order_b_rise, order_fall) - mode_fall)
+
+* stage 2 reset, following reset in the second-order mode and held in the first
+meas tran stage2_reset_on when v(stage2_reset)=$&half rise=1 td=$&mode_rise
+meas tran stage2_reset_off when v(stage2_reset)=$&half fall=1 td=$&reset_rise
+meas tran stage2_reset_b_off when v(stage2_reset_b)=$&half rise=1 td=$&reset_rise
+let stage2_reset_delay_ns = 1e9*max(max(stage2_reset_on - reset_rise, stage2_reset_off - reset_fall), stage2_reset_b_off - reset_fall)
+meas tran parked_start find v(stage2_reset) at=$&idle_start_mode
+let parked_end_time = time[last] - 1n
+meas tran parked_end find v(stage2_reset) at=$&parked_end_time
+let stage2_reset_held = (parked_start gt high) & (parked_end gt high)
+
+* decision net against the logic supply
+let settled = first_rise - 100n
+meas tran decision_max max v(decision) from=$&settled
+meas tran decision_min min v(decision) from=$&settled
+let decision_overshoot_mv = 1e3*max(decision_max - logic_level, -decision_min)
+
 * supply current over four whole clocks
 meas tran analog_current avg i(vdda_dut) from=$&window_start to=$&window_end
 meas tran logic_current avg i(vddd_dut) from=$&window_start to=$&window_end
@@ -186,5 +227,11 @@ echo "reset_delay_ns = $&reset_delay_ns"
 echo "supply_current_ua = $&supply_current_ua"
 echo "logic_current_ua = $&logic_current_ua"
 echo "shifter_current_ratio = $&shifter_current_ratio"
+echo "mode_delay_ns = $&mode_delay_ns"
+echo "stage2_reset_delay_ns = $&stage2_reset_delay_ns"
+echo "stage2_reset_held = $&stage2_reset_held"
+echo "decision_max_v = $&decision_max"
+echo "decision_min_v = $&decision_min"
+echo "decision_overshoot_mv = $&decision_overshoot_mv"
 .endc
 .end

@@ -1,6 +1,7 @@
 * clock_generator: level shifters and non-overlapping phases
-.subckt clock_generator clock integrator_reset bit decision phase1 phase1_b phase1_late phase1_late_b
-+ phase2 phase2_b phase2_late phase2_late_b reset reset_b strobe vdda vddd vss
+.subckt clock_generator clock integrator_reset stage2_enable bit decision phase1 phase1_b phase1_late
++ phase1_late_b phase2 phase2_b phase2_late phase2_late_b reset reset_b stage2_reset stage2_reset_b
++ order order_b strobe vdda vddd vss
 
 * clock complement at vddd
 * Thin-oxide devices, because an hv PMOS at ss and -40 C has almost no gate drive
@@ -92,13 +93,42 @@ xreset_n reset reset_shifted_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset 
 xreset_b_p reset_b reset vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ reset gate
 xreset_b_n reset_b reset vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset gate
 
+* mode complement at vddd
+xmode_inv_p stage2_enable_b stage2_enable vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ lv, as the clock inverter
+xmode_inv_n stage2_enable_b stage2_enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lv, as the clock inverter
+
+* mode up-shifter
+xmode_pull mode_shifted_b stage2_enable vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
+xmode_pull_b mode_shifted stage2_enable_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
+xmode_load mode_shifted_b mode_shifted vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
+xmode_load_b mode_shifted mode_shifted_b vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
+
+* mode drivers
+xorder_p order mode_shifted_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ bias and park switches, no timing
+xorder_n order mode_shifted_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ bias and park switches, no timing
+xorder_b_p order_b order vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ bias and park switches, no timing
+xorder_b_n order_b order vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ bias and park switches, no timing
+
+* stage 2 reset, reset or the first-order modes
+xstage2_reset_pa stage2_reset reset_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND of reset_b and order
+xstage2_reset_pb stage2_reset order vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND of reset_b and order
+xstage2_reset_na stage2_reset reset_b stage2_reset_stack vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the width
+xstage2_reset_nb stage2_reset_stack order vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the width
+xstage2_reset_b_p stage2_reset_b stage2_reset vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ reset gate
+xstage2_reset_b_n stage2_reset_b stage2_reset vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ reset gate
+
 * bit down-shifter
 * The output inverter runs from vddd with a vdda input, which the thick-oxide
-* devices tolerate, and its PMOS is held off hard while bit_b is high.
-xbit_b_p bit_b bit vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 $ small load on the comparator latch
-xbit_b_n bit_b bit vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ small load on the comparator latch
+* devices tolerate, and its PMOS is held off hard while bit_b is high. bit_b is
+* driven by a long inverter, because a sharp 3.3 V edge through the output
+* devices' gate-drain capacitance pushed decision 0.34 V below ground and 0.25 V
+* above vddd. A load capacitor takes the rest of the kick, which lands while bit_b
+* crosses the gap where neither output device is on.
+xbit_b_p bit_b bit vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 $ long L, slow edge into the vddd inverter
+xbit_b_n bit_b bit vss vss sg13_hv_nmos w=0.5u l=10u ng=1 $ long L, slow edge into the vddd inverter
 xdecision_p decision bit_b vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 $ wide, sees only vddd of gate drive
 xdecision_n decision bit_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ full vdda gate drive
+xc_decision decision vss cap_cmim w=4u l=4u $ about 25 fF, holds decision while neither device conducts
 
 * phase nets
 cwire_phase1 phase1 vss 30f $ estimated wire load
@@ -112,4 +142,8 @@ cwire_phase2_late_b phase2_late_b vss 20f $ estimated wire load
 cwire_strobe strobe vss 30f $ estimated wire load
 cwire_reset reset vss 20f $ estimated wire load
 cwire_reset_b reset_b vss 20f $ estimated wire load
+cwire_stage2_reset stage2_reset vss 20f $ estimated wire load
+cwire_stage2_reset_b stage2_reset_b vss 20f $ estimated wire load
+cwire_order order vss 20f $ estimated wire load
+cwire_order_b order_b vss 20f $ estimated wire load
 .ends clock_generator
