@@ -23,7 +23,7 @@ set outside [at_mean_arrival clock]
 set_input_delay {*}$outside -max 40.0 [get_ports decision]
 set_input_delay {*}$outside -min 2.0 [get_ports decision]
 
-set asynchronous [get_ports {reset_n long_conversion}]
+set asynchronous [get_ports {reset_n long_conversion second_order}]
 set_input_delay {*}$outside -max 0.0 $asynchronous
 set_input_delay {*}$outside -min 0.0 $asynchronous
 
@@ -31,8 +31,8 @@ set outputs [all_outputs]
 set_output_delay {*}$outside -max 50.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# reset_n and long_conversion change at any time, and each ends on a two-flop
-# synchroniser (reset_n on its asynchronous reset), so only the wire is bounded.
+# reset_n, long_conversion and second_order change at any time, and each ends on a
+# two-flop synchroniser (reset_n on its asynchronous reset), so only the wire is bounded.
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous
 # Their hold and removal checks have no meaning for the same reason.
 set_false_path -hold -from $asynchronous
