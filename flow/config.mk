@@ -28,8 +28,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # floorplan
-export DIE_AREA = 0 0 140.16 143.64
-export CORE_AREA = 24.0 26.46 116.16 117.18
+# The second-order sum and its scaling took the cells from 3,700 to 9,800 um2
+# after synthesis, which no longer fit the old 92 by 91 um core. The core is now
+# 313 sites by 40 rows, about 44% full before the tree and the repairs.
+export DIE_AREA = 0 0 198.24 204.12
+export CORE_AREA = 24.0 26.46 174.24 177.66
 export PLACE_DENSITY = 0.55
 
 # clock tree

@@ -26,7 +26,10 @@ module decimator (
     logic [16:0] sum;
     logic [16:0] sum_next;
     logic [11:0] full_code;
-    logic [35:0] scaled;
+    logic [19:0] short_sum;
+    logic [20:0] short_scaled;
+    logic [23:0] long_sum;
+    logic [24:0] long_scaled;
     logic [12:0] rounded;
     logic [12:0] first_order_code;
     logic [12:0] unsaturated;
@@ -47,14 +50,17 @@ module decimator (
             default: full_code = 12'd4095;
         endcase
 
-    // The full sum is M (M - 1) / 2, so the code is sum 2^(N+1) / (M (M - 1)).
-    // 1 / (1 - 1/M) is expanded to three terms, which leaves less than 0.001 LSB.
-    always_comb
-        if (length) scaled = ({19'd0, sum} << 18) + ({19'd0, sum} << 9) + {19'd0, sum};
-        else        scaled = ({19'd0, sum} << 14) + ({19'd0, sum} << 7) + {19'd0, sum};
-
-    assign rounded = length ? 13'((scaled + (36'd1 << 22)) >> 23)
-                            : 13'((scaled + (36'd1 << 16)) >> 17);
+    // The full sum is M (M - 1) / 2, so the code is sum 2^(N+1) / (M (M - 1)), which
+    // is sum 2^(N+1) / M^2 times 1 + 1/M + 1/M^2 to within 0.001 LSB. The sum gets 7
+    // guard bits before the terms are truncated, because their loss (under 2^-9 LSB)
+    // must stay below the distance of any exact code from a half (1/254 LSB at M = 128
+    // and 1/1022 LSB at M = 512), so the rounding matches exact rounding everywhere.
+    // At M = 128 the sum is at most 8128 and fits 13 bits.
+    assign short_sum    = {sum[12:0], 7'd0};
+    assign long_sum     = {sum, 7'd0};
+    assign short_scaled = short_sum + (short_sum >> 7) + (short_sum >> 14) + 21'd512;
+    assign long_scaled  = long_sum + (long_sum >> 9) + (long_sum >> 18) + 25'd2048;
+    assign rounded      = length ? long_scaled[24:12] : {2'd0, short_scaled[20:10]};
 
     assign first_order_code = {2'd0, total};
     assign unsaturated      = order ? rounded : first_order_code;
