@@ -13,8 +13,11 @@ xn_sum_vcm sum phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ small, its 
 xp_sum_vcm sum phase1_late_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel charge close to the NMOS
 
 * plates to the integrator outputs in phase 2
-xn_plate1_out plate1 phase2 out1 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ small, the OTA output sets the settling
-xp_plate1_out plate1 phase2_b out1 vdda sg13_hv_pmos w=2u l=0.4u ng=1  $ wider for the weaker PMOS, carries the top of the swing
+* These switches open with both plates and sum floating, so their channel charge
+* stays in the sum. Each is scaled with its plate's capacitance, so the charge
+* scales both inputs alike and leaves the weight of x1 at a half.
+xn_plate1_out plate1 phase2 out1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ half the plate2 switch for one unit
+xp_plate1_out plate1 phase2_b out1 vdda sg13_hv_pmos w=1u l=0.4u ng=1  $ half the plate2 switch for one unit
 xn_plate2_out plate2 phase2 out2 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ small, the OTA output sets the settling
 xp_plate2_out plate2 phase2_b out2 vdda sg13_hv_pmos w=2u l=0.4u ng=1  $ wider for the weaker PMOS, carries the top of the swing
 
