@@ -385,3 +385,27 @@ The DNL plot read a record that the model bench no longer writes
    transitions10.csv in place of the 10-bit ramp, and ``make plots`` stopped at the
    missing ramp10.csv. analysis/plots.py now reads the transition table and draws
    the DNL from it, and refuses a table with a gap, a short range or other columns.
+
+Second-order stage
+------------------
+
+The adder's plate switches set its gain
+   With equal plate switches (1/0.45 um NMOS, 2/0.4 um PMOS) on both plates, the
+   adder read 30.3 mV at x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is
+   24.7 mV, a gain of 1.20. The plates leave out1 and out2 on phase2 while sum
+   already floats, so the switches' channel charge, which follows the plate
+   voltage, stays in the sum, and on the single-unit plate it weighs twice as
+   much. The out1 plate switch is now half the out2 one, so the charge scales both
+   inputs alike. The gain is 0.96 to 0.98 over the corners and the weight of x1
+   against x2 is 0.494 to 0.496 (0.5 in the loop equations).
+
+A narrow mirror copy gave 38% too much current
+   The first eighth copy of the reference (0.625/2 um against the 5/2 um diode)
+   put 3.45 uA into ibias2 in place of 2.5 uA, from the narrow-width shift of the
+   threshold and the copy's drain sitting 1.4 V above the diode's. The copy is now
+   2.5/8 um, the same W/L ratio with a width that tracks the diode and a long
+   channel, and ibias2 is 2.61 uA at typical.
+
+A measure of a node difference stopped the step bench
+   ``meas tran ... find v(out1,vcm)`` is refused by ngspice ("no such vector").
+   The bench now takes out1 and vcm apart and subtracts them.
