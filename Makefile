@@ -4,7 +4,7 @@ SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.t
 RTL := rtl/adc_logic.sv rtl/conversion_control.sv rtl/decimator.sv
 PYTHON ?= python3
 
-.PHONY: all python rtl layout adc logic model flow slice reference crossings offset200 plots sweep test clean
+.PHONY: all python rtl layout adc logic model flow slice reference crossings offset200 order2_12bit plots sweep test clean
 
 all: python rtl adc
 
@@ -45,6 +45,18 @@ build/layout/%.spice: build/layout/%.gds layout/extract.py analysis/spice.py cir
 # loop equations of the second-order mode, table committed
 sweep: python
 	$(PYTHON) -m analysis.second_order --out doc/second_order_sweep.txt
+
+# the 12-bit second-order mode on transistors at typical, outside CI, table committed
+ORDER2_INPUTS := 0.1 0.5 0.9
+order2_12bit: python rtl layout
+	rm -rf build/order2_12bit
+	mkdir -p build/order2_12bit
+	for vin in $(ORDER2_INPUTS); do \
+	    signoff sim $(MAIN_CONFIG) adc12_order2 --corner typical --at vin_fraction=$$vin \
+	        --out build/order2_12bit/$$vin > build/order2_12bit/$$vin.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m analysis.order2_codes build/order2_12bit --commit "$$(git describe --always --dirty)" \
+	    --out doc/order2_12bit_codes.txt
 
 # crossings and the long offset run, outside CI
 crossings: python rtl layout

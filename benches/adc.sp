@@ -4,7 +4,8 @@ Vasil-count whole ADC on transistors with the logic in d_cosim
 .param vdd=3.3 vdd_logic=1.2 vin_fraction=0.5 long=0 order=0
 .param period=349.7n ramp=1u reset_clocks=8 conversion_clocks=260 stop_time=97u max_step=4n
 
-xmodulator vin vcm ibias clock_mod integrator_reset_mod decision vdda_mod vddd_mod 0 modulator
+xmodulator vin vcm ibias clock_mod integrator_reset_mod stage2_enable_mod decision vdda_mod vddd_mod 0
++ modulator
 
 **** Test circuit ****
 
@@ -61,7 +62,7 @@ xstage2_buffer stage2_enable_mod stage2_enable_bridge vddd_bench 0 sg13g2_buf_1
 
 .control
 save v(code_valid) i(vdda_mod) i(vddd_mod)
-save v(clock_mod) v(xmodulator.out) v(vcm)
+save v(clock_mod) v(xmodulator.out) v(xmodulator.out2) v(vcm)
 tran 10n $&stop_time 0 $&max_step
 meas tran code_time when v(code_valid)=0.6 rise=1
 let window_start = code_time - conversion_clocks*period
@@ -77,7 +78,10 @@ meas tran load_edge when v(clock_mod)=$&half_logic rise=1 td=$&edge_search
 let load_time = load_edge - 1n
 meas tran load_out find v(xmodulator.out) at=$&load_time
 meas tran load_vcm find v(vcm) at=$&load_time
+meas tran load_out2 find v(xmodulator.out2) at=$&load_time
 let load_state = load_out - load_vcm
+let load_state2 = load_out2 - load_vcm
 echo "adc_load_state_v = $&load_state"
+echo "adc_load_state2_v = $&load_state2"
 .endc
 .end

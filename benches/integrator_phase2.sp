@@ -5,12 +5,19 @@ Vasil-count integrator phase-2 steps for the model, with the real clock generato
 .param vdd=3.3 vdd_logic=1.2
 
 * device under test and its neighbours as in the modulator
-xclock clock integrator_reset comparator_bit decision phase1 phase1_b phase1_late phase1_late_b
-+ phase2 phase2_b phase2_late phase2_late_b reset reset_b strobe vdda vddd 0 clock_generator
+xclock clock integrator_reset 0 comparator_bit decision phase1 phase1_b phase1_late phase1_late_b
++ phase2 phase2_b phase2_late phase2_late_b reset reset_b stage2_reset stage2_reset_b order order_b
++ strobe vdda vddd 0 clock_generator
 xsampler vin bottom top phase1_late phase1_late_b vdda 0 sampler
 xdac bottom bit bit_b phase2_late vdda 0 dac
 xintegrator top sum out out vcm ibias phase1 phase1_b phase2 phase2_b reset reset_b vdda 0 integrator
-xcomparator out vcm strobe comparator_bit comparator_bit_b vdda 0 comparator
+
+* stage 2's sampler and the adder load out as in the first-order modes, out2 parked at vcm
+xtransfer out bottom2 top2 vcm phase1_late phase1_late_b phase2_late phase2_late_b vdda 0 transfer_sampler
+xtop2_vcm_n top2 phase1 vcm 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xtop2_vcm_p top2 phase1_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1
+xadder out vcm adder_sum vcm phase1_late phase1_late_b phase2 phase2_b vdda 0 adder
+xcomparator adder_sum vcm strobe comparator_bit comparator_bit_b vdda 0 comparator
 
 *** test circuit ***
 

@@ -8,7 +8,7 @@ Vasil-count integrator settling and summing-node excursion in the running loop
 .param release={start + reset_clocks*period}
 .param stop_time={release + (cycles + 1)*period}
 
-xmodulator vin vcm ibias clock integrator_reset decision vdda vddd 0 modulator
+xmodulator vin vcm ibias clock integrator_reset 0 decision vdda vddd 0 modulator
 
 *** test circuit ***
 
