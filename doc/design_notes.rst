@@ -409,3 +409,18 @@ A narrow mirror copy gave 38% too much current
 A measure of a node difference stopped the step bench
    ``meas tran ... find v(out1,vcm)`` is refused by ngspice ("no such vector").
    The bench now takes out1 and vcm apart and subtracts them.
+
+The decision net still overshot with a slow bit_b edge alone
+   The down-shifter's vddd inverter is driven from the 3.3 V side, and its
+   gate-drain capacitance pushed decision 0.34 V below ground and 0.25 V above vddd
+   at bit changes. Lengthening the bit_b inverter to 10 um brought fast_cold to
+   39 mV, but slow_cold still rose 114 mV above its 1.08 V supply. There the
+   higher thresholds leave a wider stretch of the bit_b edge in which neither
+   output device conducts, and decision floats while it is kicked. A 25 fF MIM
+   capacitor on decision now holds it, and the worst of typical, fast_cold and
+   slow_cold is 35 mV, with the decision 4 to 6 ns later.
+
+A comparison in a control-section let was read as a redirect
+   ``let held = (start > high) & (end > high)`` stopped the clock generator's bench
+   with "ambiguous output redirect", because ngspice reads > in a .control line as
+   output redirection. The bench uses ``gt``.
