@@ -17,7 +17,8 @@ class Linearity:
 
     dnl[k] is the width error of code k and inl[k] the error of the lower edge of
     code k against the endpoint line, positive when the edge sits high. The end
-    codes hold the over-range, so dnl is NaN at both of them and inl at code 0.
+    codes hold the over-range, so dnl is NaN at both of them and inl at the bottom
+    one, and both are NaN outside the end codes.
     The worst values are signed, taken at the largest magnitude. counts is the
     histogram, or None when the result comes from transition levels.
     """
@@ -61,29 +62,36 @@ def _check_codes(codes, bits):
     return values.astype(np.int64)
 
 
-def linearity(codes, bits, low_code=0):
+def linearity(codes, bits, low_code=0, high_code=None):
     """DNL and INL from the codes of a slow ramp that over-ranges both end codes.
 
-    low_code is the bottom end code. A converter whose first code can never be 0
-    (ours, when reset leaves the integrator above the comparator threshold) gives 1,
-    so that code 1 holds the bottom over-range and code 0 is left out."""
+    low_code and high_code are the end codes, by default 0 and the top code. A
+    converter whose first code can never be 0 (ours, when reset leaves the integrator
+    above the comparator threshold) gives a low_code of 1, so that code 1 holds the
+    bottom over-range and code 0 is left out. A ramp inside the range gives its own
+    lowest and highest codes, which it only partly covers, and the endpoint line then
+    runs from the top edge of the low end code to the bottom edge of the high one."""
     bits = _check_bits(bits)
     values = _check_codes(codes, bits)
     size = 1 << bits
-    if low_code not in (0, 1):
-        raise ValueError(f"the bottom end code must be 0 or 1, not {low_code!r}")
+    high_code = size - 1 if high_code is None else high_code
+    for name, end in (("bottom", low_code), ("top", high_code)):
+        if isinstance(end, bool) or not isinstance(end, (int, np.integer)) or not 0 <= end < size:
+            raise ValueError(f"the {name} end code must be a code, not {end!r}")
+    if high_code - low_code < 3:
+        raise ValueError(f"end codes {low_code} and {high_code} leave too few codes between them")
 
     counts = np.bincount(values, minlength=size)
-    if low_code == 1 and counts[0] != 0:
-        raise ValueError("code 0 occurs, so it is the bottom end code")
-    if counts[low_code] == 0 or counts[-1] == 0:
+    if counts[:low_code].any() or counts[high_code + 1:].any():
+        raise ValueError(f"codes occur outside the end codes {low_code} and {high_code}")
+    if counts[low_code] == 0 or counts[high_code] == 0:
         raise ValueError("the ramp must reach both end codes, or the endpoints are undefined")
     first = low_code + 1
-    inner = counts[first:-1]
+    inner = counts[first:high_code]
     density = inner.mean()
     if density < MIN_CODE_DENSITY:
         raise ValueError(f"{density:.2f} samples per code is too few, at least {MIN_CODE_DENSITY} are needed")
-    return _from_widths(counts, inner / density, size, first)
+    return _from_widths(counts, inner / density, size, first, high_code)
 
 
 def transition_linearity(levels, bits, low_code=0):
@@ -112,19 +120,21 @@ def transition_linearity(levels, bits, low_code=0):
     return _from_widths(None, widths / widths.mean(), size, first)
 
 
-def _from_widths(counts, widths, size, first):
-    """Linearity from the widths of codes first .. top - 1 in LSB."""
+def _from_widths(counts, widths, size, first, last=None):
+    """Linearity from the widths of codes first .. last - 1 in LSB, last being the
+    top end code."""
+    last = size - 1 if last is None else last
     dnl = np.full(size, np.nan)
-    dnl[first:-1] = widths - 1
+    dnl[first:last] = widths - 1
 
     # Lower edges of the codes above the bottom end, endpoint fit
     edges = np.concatenate(([0.0], np.cumsum(widths)))
     line = np.linspace(edges[0], edges[-1], edges.size)
     inl = np.full(size, np.nan)
-    inl[first:] = edges - line
+    inl[first:last + 1] = edges - line
 
-    dnl_code = first + int(np.argmax(np.abs(dnl[first:-1])))
-    inl_code = first + int(np.argmax(np.abs(inl[first:])))
+    dnl_code = first + int(np.argmax(np.abs(dnl[first:last])))
+    inl_code = first + int(np.argmax(np.abs(inl[first:last + 1])))
     return Linearity(counts, dnl, inl, float(dnl[dnl_code]), dnl_code,
                      float(inl[inl_code]), inl_code)
 

@@ -182,6 +182,79 @@ def test_linearity_refuses_a_thin_or_short_ramp():
         measure.linearity(codes[codes < 255], 8)
 
 
+# Linearity of a ramp inside the range
+
+def inner_ramp(edges, start, stop, samples_per_code=SAMPLES_PER_CODE):
+    """Codes of a uniform ramp from input start to stop, in LSB, over the given lower edges."""
+    count = int(round((stop - start) * samples_per_code))
+    ramp = start + (np.arange(count) + 0.5) / samples_per_code
+    return np.searchsorted(edges, ramp, side="right")
+
+
+def test_inner_ramp_with_a_wide_code():
+    # 12 bits, ramp from 409.5 to 3686.5 LSB, code 2000 planted 1/2 LSB wide
+    edges = ideal_edges(12)
+    edges[2000:] += 0.5
+    codes = inner_ramp(edges, 409.5, 3687.0, samples_per_code=8)
+    result = measure.linearity(codes, 12, low_code=409, high_code=3686)
+    inner = np.arange(410, 3686)
+    width = (edges[3685] - edges[409]) / (3686 - 410)
+    expected_dnl = np.diff(edges)[inner - 1] / width - 1
+    assert np.allclose(result.dnl[inner], expected_dnl, atol=0.005)
+    assert result.dnl[2000] == pytest.approx(1.5 / width - 1, abs=0.005)
+    assert result.worst_dnl_code == 2000
+    assert np.isnan(result.dnl[409]) and np.isnan(result.dnl[3686]) and np.isnan(result.inl[409])
+    assert np.isnan(result.dnl[:409]).all() and np.isnan(result.inl[3687:]).all()
+
+    # endpoint line from the lower edge of 410 to the lower edge of 3686
+    line = edges[409] + (inner - 410) * width
+    expected_inl = (edges[inner - 1] - line) / width
+    assert np.allclose(result.inl[inner], expected_inl, atol=0.005)
+    assert result.inl[410] == pytest.approx(0, abs=1e-9)
+    assert result.inl[3686] == pytest.approx(0, abs=1e-9)
+    assert result.worst_inl_code == 2001
+    assert result.worst_inl == pytest.approx(0.5 * (1 - (2001 - 410) / (3686 - 410)), abs=0.005)
+
+
+def test_inner_ramp_ends_off_by_one_read_wrong():
+    # The same ramp judged with an end code one too far in fails, and one too far out
+    # reads a code that never occurs.
+    codes = inner_ramp(ideal_edges(12), 409.5, 3687.0)
+    assert measure.linearity(codes, 12, low_code=409, high_code=3686).worst_inl == pytest.approx(
+        0, abs=0.02)
+    for low, high in [(410, 3686), (409, 3685), (408, 3686), (409, 3687)]:
+        with pytest.raises(ValueError):
+            measure.linearity(codes, 12, low_code=low, high_code=high)
+
+
+def test_inner_ramp_refuses_a_thin_record():
+    edges = ideal_edges(12)
+    codes = inner_ramp(edges, 409.5, 3687.0, samples_per_code=8)
+    result = measure.linearity(codes, 12, low_code=409, high_code=3686)
+    assert np.nanmax(np.abs(result.dnl)) < 0.02
+    halved = inner_ramp(edges, 409.5, 3687.0, samples_per_code=3)
+    with pytest.raises(ValueError):
+        measure.linearity(halved, 12, low_code=409, high_code=3686)
+
+
+def test_inner_ramp_refuses_missing_or_garbled_ends():
+    codes = inner_ramp(ideal_edges(10), 100.5, 900.5)
+    assert measure.linearity(codes, 10, low_code=100, high_code=900).worst_dnl == pytest.approx(0, abs=1e-9)
+    for low, high in [(100, None), (None, 900), (100.0, 900), (100, "900"), (True, 900),
+                      (100, 1024), (-1, 900), (100, 102), (900, 100)]:
+        with pytest.raises((ValueError, TypeError)):
+            if low is None:
+                measure.linearity(codes, 10, high_code=high)
+            else:
+                measure.linearity(codes, 10, low_code=low, high_code=high)
+    with pytest.raises(ValueError):
+        measure.linearity(codes[codes > 100], 10, low_code=100, high_code=900)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(codes, 99), 10, low_code=100, high_code=900)
+    with pytest.raises(ValueError):
+        measure.linearity(np.append(codes, 500.5), 10, low_code=100, high_code=900)
+
+
 # Linearity from transition levels
 
 def transition_levels(bits, low_code=0, shifts=()):
