@@ -1,12 +1,15 @@
 """Model command bench: block simulations at the corner, then the modulator model in Icarus."""
 
+import argparse
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,12 +29,19 @@ SENSOR_NOISE_DENSITY = 30e-9
 STEPS = ({"name": "down", "vin_fraction": 0.1, "bit": 1},
          {"name": "up", "vin_fraction": 0.9, "bit": 0})
 WAVE_COLUMNS = ["out", "vcm", "sum", "phase2", "phase2_late", "reset"]
+
+# stage 2 bench: x1 at the ends of stage 1's range, vcm -/+ vdd/4
+STAGE2_STEPS = ({"name": "down", "x1_fraction": -0.25}, {"name": "up", "x1_fraction": 0.25})
+STAGE2_STRETCHED_PHASE2 = 1e-6
+STAGE2_WAVE_COLUMNS = ["out", "vcm", "sum", "out1", "phase2", "phase2_late", "reset"]
 MODEL_SOURCES = ["model/modulator.sv", "tb/model_tb.sv"]
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 CODE_LINE = re.compile(
-    rf"^code index=(\d+) time_ns=(\S+) code=(\d+) long=([01]) fraction=(\S+) state=({NUMBER}) count=(\d+)\s*$")
+    rf"^code index=(\d+) time_ns=({NUMBER}) code=(\d+) long=([01]) order=([12]) fraction=({NUMBER}) "
+    rf"state=({NUMBER}) state2=({NUMBER}) count=(\d+)\s*$")
 TRANSITION_LINE = re.compile(rf"^(bottom|transition) code=(\d+) level=({NUMBER})\s*$")
 UNIT_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
+WIRE_LINE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 # records of the model bench
 RAMP_OVERRANGE = 0.01
@@ -40,6 +50,14 @@ TRANSITION_RESOLUTION_LSB = 1 / 256
 SINE_CONVERSIONS = 1024
 SINE_FREQUENCY = 200.0
 SINE_LEVEL_DBFS = -3.0
+
+# records of the second-order bench
+ORDER2_RAMP = (0.1, 0.9)
+ORDER2_RAMP_CONVERSIONS = 13824
+ORDER2_END_INPUTS = (0.0, 1.0)
+
+# counted clocks of each mode, by order and bits
+CLOCKS = {(1, 8): 256, (1, 10): 1024, (2, 10): 128, (2, 12): 512}
 
 
 class ModelError(RuntimeError):
@@ -75,6 +93,29 @@ def capacitors(root=ROOT):
     return sampling, sampling / integrating
 
 
+def wire_capacitance(path, node):
+    """Plain capacitors from node to vss in a circuit file, such as estimated wire loads."""
+    total = 0.0
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = WIRE_LINE.match(line.strip())
+        if match and not line.strip().lower().startswith(".") and set(match.group(1, 2)) == {node, "vss"}:
+            total += spice.number(match.group(3))
+    return total
+
+
+def stage2_capacitors(root=ROOT):
+    """Cx2/Ci2 from the transfer sampler's and the integrator's units, and the adder's
+    weights of out1 and out2 at its sum node with the node's wire load."""
+    transfer = capacitor_units(root / "circuits" / "transfer_sampler.sp", ("top2", "bottom2"))
+    integrating = capacitor_units(root / "circuits" / "integrator.sp", ("sum", "feedback"))
+    adder = root / "circuits" / "adder.sp"
+    out1 = capacitor_units(adder, ("sum", "plate1"))
+    out2 = capacitor_units(adder, ("sum", "plate2"))
+    total = out1 + out2 + wire_capacitance(adder, "sum")
+    return {"stage2_ratio": transfer / integrating, "adder_out1_weight": out1 / total,
+            "adder_out2_weight": out2 / total, "adder_attenuation": (out1 + out2) / total}
+
+
 def sensor_sigma(density=SENSOR_NOISE_DENSITY, resistance=SENSOR_RESISTANCE,
                  capacitance=NOMINAL_SAMPLING_CAPACITANCE):
     """Noise held on Cs per sample: the density over the RC's noise bandwidth."""
@@ -96,14 +137,16 @@ def step_times(start=START, period=PERIOD, stretched=STRETCHED_PHASE2):
     return times
 
 
-def stimulus(vdd, vdd_logic, period=PERIOD):
-    """PWL sources for benches/integrator_phase2.sp."""
+def pwl(name, node, points):
+    text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def clock_and_reset(times, vdd_logic, period=PERIOD):
+    """Clock and integrator_reset points for the step benches, and the stop time."""
     edge = 1e-9
-    times = step_times(period=period)
     clock = [(0.0, 0.0)]
     reset = [(0.0, 0.0), (START - period / 4, 0.0), (START - period / 4 + edge, vdd_logic)]
-    sensor = [(0.0, 0.0), (RAMP, STEPS[0]["vin_fraction"] * vdd)]
-    bit = [(0.0, 0.0), (RAMP, STEPS[0]["bit"] * vdd)]
     for index, step in enumerate(times):
         for count in range(RESET_EDGES):
             rise = step["first"] + count * period
@@ -113,26 +156,46 @@ def stimulus(vdd, vdd_logic, period=PERIOD):
                 clock += [(fall, vdd_logic), (fall + edge, 0.0)]
         if index > 0:
             reset += [(step["first"] + 2e-9, 0.0), (step["first"] + 2e-9 + edge, vdd_logic)]
-            change = step["first"] + period / 4
-            level = STEPS[index]["vin_fraction"] * vdd
-            sensor += [(change, sensor[-1][1]), (change + edge, level)]
-            bit += [(change, bit[-1][1]), (change + edge, STEPS[index]["bit"] * vdd)]
         reset += [(step["release"] + 2e-9, vdd_logic), (step["release"] + 2e-9 + edge, 0.0)]
         clock += [(step["fall"], vdd_logic), (step["fall"] + edge, 0.0)]
     last = times[-1]["rise"]
     clock += [(last, 0.0), (last + edge, vdd_logic), (last + period / 2, vdd_logic),
               (last + period / 2 + edge, 0.0)]
-    stop = last + period
+    return clock, reset, last + period
 
-    def pwl(name, node, points):
-        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-        return f"{name} {node} 0 pwl({text})"
 
+def held_levels(times, levels, period=PERIOD):
+    """A source that takes each step's level early in its first reset clock."""
+    edge = 1e-9
+    points = [(0.0, 0.0), (RAMP, levels[0])]
+    for index in range(1, len(times)):
+        change = times[index]["first"] + period / 4
+        points += [(change, points[-1][1]), (change + edge, levels[index])]
+    return points
+
+
+def stimulus(vdd, vdd_logic, period=PERIOD):
+    """PWL sources for benches/integrator_phase2.sp."""
+    times = step_times(period=period)
+    clock, reset, stop = clock_and_reset(times, vdd_logic, period)
+    sensor = held_levels(times, [step["vin_fraction"] * vdd for step in STEPS], period)
+    bit = held_levels(times, [step["bit"] * vdd for step in STEPS], period)
     lines = [pwl("v_clock", "clock_source", clock), pwl("v_reset", "reset_source", reset),
              pwl("v_sensor", "sensor", sensor), pwl("v_bit", "bit_source", bit),
              pwl("v_bit_b", "bit_b_source", [(time, vdd - value if time >= RAMP else 0.0)
                                               for time, value in bit]),
              f".csparam stop_time={stop:.9g}"]
+    return "\n".join(lines) + "\n"
+
+
+def stage2_stimulus(vdd, vdd_logic, period=PERIOD):
+    """PWL sources for benches/stage2_phase2.sp, x1 from vcm's own source."""
+    times = step_times(period=period, stretched=STAGE2_STRETCHED_PHASE2)
+    clock, reset, stop = clock_and_reset(times, vdd_logic, period)
+    held = held_levels(times, [step["x1_fraction"] * vdd for step in STAGE2_STEPS], period)
+    text = " ".join(f"{time:.9g} {value:.6g}" for time, value in held)
+    lines = [pwl("v_clock", "clock_source", clock), pwl("v_reset", "reset_source", reset),
+             f"v_out1 out1_source vcm_source pwl({text})", f".csparam stop_time={stop:.9g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -177,12 +240,26 @@ class Step:
     sum_offset: float    # summing node above vcm, settled
 
 
-def step_response(time, out, sum_node, dac_edge, end, bottom_step):
+def peak_slope(time, out, start, stop, direction, smoothing=2e-9):
+    """Steepest travel in direction between start and stop, over a smoothing window."""
+    grid = np.arange(start + smoothing / 2, stop - smoothing / 2, smoothing / 4)
+    if grid.size < 2:
+        raise ModelError("no window for the slope")
+    ahead = np.interp(grid + smoothing / 2, time, out)
+    behind = np.interp(grid - smoothing / 2, time, out)
+    return float(np.max(direction * (ahead - behind))) / smoothing
+
+
+def step_response(time, out, sum_node, dac_edge, end, bottom_step, min_distance=0.1, slew="band"):
     """Kick, slew rate and linear time constant of one phase-2 step.
 
     out and sum_node are measured from vcm. The slew rate is read between 80% and
-    40% of the distance from the kick to the settled value, and the time constant
-    from the last crossings of 30 mV and 3 mV of error."""
+    40% of the distance from the kick to the settled value (slew="band"), or as the
+    steepest travel after the kick (slew="peak"), and the time constant from the last
+    crossings of 30 mV and 3 mV of error.
+
+    A step that never slews reads a peak slope of its distance over τ, so the model's
+    linear span SR τ then covers the whole step and it settles linearly, as it did."""
     if bottom_step == 0:
         raise ModelError("a step needs a bottom-plate move")
     start = value_at(time, out, dac_edge - 2e-9)
@@ -195,12 +272,16 @@ def step_response(time, out, sum_node, dac_edge, end, bottom_step):
     direction = math.copysign(1.0, bottom_step)
     kicked = float(np.max(direction * out[window])) * direction
     distance = final - kicked
-    if abs(distance) < 0.1:
+    if abs(distance) < min_distance:
         raise ModelError(f"the step travels only {distance:.3f} V after the kick")
     remaining = np.abs(out - final)
     upper = crossing(time, remaining, 0.8 * abs(distance), dac_edge, rising=False)
     lower = crossing(time, remaining, 0.4 * abs(distance), upper, rising=False)
-    slew_rate = 0.4 * abs(distance) / (lower - upper)
+    if slew == "peak":
+        kick_time = time[window][int(np.argmax(direction * out[window]))]
+        slew_rate = peak_slope(time, out, kick_time, lower, -direction)
+    else:
+        slew_rate = 0.4 * abs(distance) / (lower - upper)
     error = out - final
     coarse = last_time_above(time, error, 30e-3, lower, end - 5e-9)
     fine = last_time_above(time, error, 3e-3, lower, end - 5e-9)
@@ -247,9 +328,61 @@ def phase2_parameters(wave, vdd, capacitor_ratio, period=PERIOD):
     }
 
 
-def block_parameters(folder, vdd, vdd_logic):
+def stage2_phase2_parameters(wave, vdd, stage2_ratio, period=PERIOD):
+    """Stage 2's model parameters from the stage 2 bench's waveforms."""
+    time = wave["time"]
+    out = wave["out"] - wave["vcm"]
+    sum_node = wave["sum"] - wave["vcm"]
+    held = wave["out1"] - wave["vcm"]
+    half = vdd / 2
+    times = step_times(period=period, stretched=STAGE2_STRETCHED_PHASE2)
+    steps = []
+    bottom_steps = []
+    for timing in times:
+        edge = crossing(time, wave["phase2_late"], half, timing["fall"], rising=True)
+        end = crossing(time, wave["phase2"], half, edge, rising=False)
+        bottom_step = -value_at(time, held, edge - 2e-9)
+        steps.append(step_response(time, out, sum_node, edge, end, bottom_step,
+                                   min_distance=0.02, slew="peak"))
+        bottom_steps.append(bottom_step)
+    reset_state = value_at(time, out, times[0]["release"] - 3e-9)
+    down, up = steps
+    return {
+        "stage2_kick": 0.5 * (down.kick + up.kick),
+        "stage2_slew_down_v_per_us": down.slew_rate * 1e-6,
+        "stage2_slew_up_v_per_us": up.slew_rate * 1e-6,
+        "stage2_settling_tau_ns": max(down.tau, up.tau) * 1e9,
+        "stage2_reset_state_mv": reset_state * 1e3,
+        "stage2_release_state_mv": down.start * 1e3,
+        "stage2_ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
+        "stage2_step_gain": float(np.mean([(step.start - step.final) / (stage2_ratio * bottom)
+                                           for step, bottom in zip(steps, bottom_steps)])),
+    }
+
+
+def stage2_parameters(folder, vdd, vdd_logic):
+    """Stage 2 at its quarter bias, from benches/stage2_phase2.sp at signoff's corner,
+    and the transfer sampler's and the adder's capacitors from the circuit files."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = stage2_capacitors()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stage2_stimulus.inc").write_text(stage2_stimulus(vdd, vdd_logic))
+    includes = [ROOT / "circuits" / "transfer_sampler.sp"]
+    text = spice.run(folder, spice.corner_deck("benches/stage2_phase2.sp",
+                                               {"vdd": vdd, "vdd_logic": vdd_logic}, includes))
+    gain = spice.printed_values(text, ["stage2_gain_high_db", "stage2_gain_low_db"])
+    wave = spice.read_wrdata(folder / "stage2.txt", STAGE2_WAVE_COLUMNS)
+    parameters["stage2_ota_gain_db"] = min(gain.values())
+    parameters.update(stage2_phase2_parameters(wave, vdd, parameters["stage2_ratio"]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters["stage2_block_cpu_s"] = (used.ru_utime + used.ru_stime
+                                        - start.ru_utime - start.ru_stime)
+    return parameters
+
+
+def block_parameters(folder, vdd, vdd_logic, order=1):
     """OTA gain, the phase-2 steps and the comparator, at signoff's corner, and the
-    capacitors from the circuit files."""
+    capacitors from the circuit files, with stage 2's for order 2."""
     sampling, ratio = capacitors()
     ota = folder / "ota_ac"
     text = spice.run(ota, spice.corner_deck("benches/ota_ac.sp", {"vdd": vdd}))
@@ -281,6 +414,10 @@ def block_parameters(folder, vdd, vdd_logic):
     parameters.update(phase2_parameters(wave, vdd, ratio))
     parameters["comparator_offset_mv"] = offset["offset_mv"]
     parameters["comparator_delay_ns"] = comparator["delay_ns"]
+    if order == 2:
+        parameters.update(stage2_parameters(folder / "stage2_phase2", vdd, vdd_logic))
+    elif order != 1:
+        raise ModelError(f"no loop of order {order}")
     return parameters
 
 
@@ -317,6 +454,27 @@ def model_defines(parameters, vdd, temperature, seed):
         "SENSOR_SIGMA": sensor_sigma(capacitance=parameters["sampling_capacitance_pf"] * 1e-12),
         "THERMAL_NOISE": "1'b1",
         "SEED": seed,
+    } | (stage2_defines(parameters) if "stage2_ratio" in parameters else {})
+
+
+def stage2_defines(parameters):
+    """Stage 2's and the adder's -D values, the finite-gain share of the step taken out
+    as for stage 1."""
+    gain = 10 ** (parameters["stage2_ota_gain_db"] / 20)
+    ratio = parameters["stage2_ratio"]
+    return {
+        "STAGE2_RATIO": ratio,
+        "STAGE2_STEP_GAIN": parameters["stage2_step_gain"] * (1 + (1 + ratio) / gain),
+        "STAGE2_OTA_GAIN": gain,
+        "STAGE2_OTA_OFFSET": parameters["stage2_ota_offset_mv"] * 1e-3,
+        "STAGE2_KICK": parameters["stage2_kick"],
+        "STAGE2_SLEW_UP": parameters["stage2_slew_up_v_per_us"] * 1e6,
+        "STAGE2_SLEW_DOWN": parameters["stage2_slew_down_v_per_us"] * 1e6,
+        "STAGE2_SETTLING_TAU": parameters["stage2_settling_tau_ns"] * 1e-9,
+        "STAGE2_RESET_STATE": parameters["stage2_reset_state_mv"] * 1e-3,
+        "STAGE2_RELEASE_STATE": parameters["stage2_release_state_mv"] * 1e-3,
+        "ADDER_OUT1_WEIGHT": parameters["adder_out1_weight"],
+        "ADDER_OUT2_WEIGHT": parameters["adder_out2_weight"],
     }
 
 
@@ -324,18 +482,36 @@ def noiseless(defines):
     return dict(defines, SENSOR_SIGMA=0.0, THERMAL_NOISE="1'b0")
 
 
+class Conversion(NamedTuple):
+    code: int
+    fraction: float       # mean input over the counted clocks
+    time: float           # s, code_valid
+    state: float          # V, stage 1 output at the load edge
+    count: int            # count before saturation, or the CoI2 sum
+    order: int
+    state2: float         # V, stage 2 output at the load edge
+
+
 def read_codes(text):
-    """(code, mean input, time, integrator output at the load edge, count before
-    saturation) of each conversion."""
+    """One Conversion for each code line of the model testbench."""
     codes = []
     for line in text.splitlines():
         if line.startswith("code "):
             match = CODE_LINE.match(line)
             if not match:
                 raise ModelError(f"unparsed line: {line!r}")
-            codes.append((int(match.group(3)), float(match.group(5)),
-                          float(match.group(2)) * 1e-9, float(match.group(6)), int(match.group(7))))
+            codes.append(Conversion(int(match.group(3)), float(match.group(6)),
+                                    float(match.group(2)) * 1e-9, float(match.group(7)),
+                                    int(match.group(9)), int(match.group(5)),
+                                    float(match.group(8))))
     return codes
+
+
+def mode_defines(bits, order):
+    if (order, bits) not in CLOCKS:
+        raise ModelError(f"no {bits}-bit mode of order {order}")
+    long = bits == (10 if order == 1 else 12)
+    return {"LONG": "1'b1" if long else "1'b0", "SECOND_ORDER": "1'b1" if order == 2 else "1'b0"}
 
 
 def icarus_arguments(values):
@@ -344,16 +520,17 @@ def icarus_arguments(values):
 
 
 def run_model(folder, name, defines, bits, conversions, start, stop=None, amplitude=0.0,
-              frequency=SINE_FREQUENCY):
-    """Compiles and runs the model testbench, and returns (code, mean input, time,
-    load-edge state) per conversion."""
-    values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=conversions,
+              frequency=SINE_FREQUENCY, order=1):
+    """Compiles and runs the model testbench, and returns a Conversion for each code."""
+    values = dict(defines, **mode_defines(bits, order), CONVERSIONS=conversions,
                   INPUT_START=start, INPUT_STOP=start if stop is None else stop,
                   SINE_AMPLITUDE=amplitude, SINE_FREQUENCY=frequency)
     stdout = logic.icarus(name, MODEL_SOURCES, folder, icarus_arguments(values))
     codes = read_codes(stdout)
     if len(codes) != conversions:
         raise ModelError(f"{name}: {len(codes)} codes of {conversions}")
+    if any(entry.order != order for entry in codes):
+        raise ModelError(f"{name}: a code of the wrong order")
     with open(pathlib.Path(folder) / f"{name}.csv", "w") as table:
         table.write("code,fraction,time_s\n")
         for code, fraction, time, *_ in codes:
@@ -392,7 +569,7 @@ def search_transitions(folder, name, defines, bits, start=-RAMP_OVERRANGE, stop=
     the same input and the bisection is exact to its resolution."""
     top = (1 << bits) - 1
     last_code = top if last_code is None else last_code
-    values = dict(defines, LONG="1'b1" if bits == 10 else "1'b0", CONVERSIONS=40 * (1 << bits),
+    values = dict(defines, **mode_defines(bits, 1), CONVERSIONS=40 * (1 << bits),
                   INPUT_START=start, INPUT_STOP=stop, TRANSITIONS="1'b1",
                   TRANSITION_RESOLUTION=float(resolution), LAST_CODE=last_code)
     values.update(extra or {})
@@ -408,22 +585,43 @@ def search_transitions(folder, name, defines, bits, start=-RAMP_OVERRANGE, stop=
     return bottom, levels
 
 
-def residue_lsb(code, count, state, vdd, capacitor_ratio, bits):
+def residue_lsb(code, count, state, vdd, capacitor_ratio, bits, order=1, stage2_ratio=None):
     """Count resolved by the integrator output at the load edge, in LSB.
 
     The code saturates at full code, so a count of 2^N ones is resolved from the
-    count and never from the code, which would put it a whole LSB low."""
-    if not 0 <= count <= 1 << bits or code != min(count, (1 << bits) - 1):
-        raise ModelError(f"code {code} does not follow from the count {count} in {bits} bits")
-    return count + state / (capacitor_ratio * vdd)
+    count and never from the code, which would put it a whole LSB low. In the
+    second order count is the CoI2 sum S of M clocks and state is stage 2's output,
+    and the value is (S + x2 / (a1 a2 vdda)) 2^N / (M (M - 1) / 2)."""
+    if (order, bits) not in CLOCKS:
+        raise ModelError(f"no {bits}-bit mode of order {order}")
+    if order == 1:
+        if not 0 <= count <= 1 << bits or code != min(count, (1 << bits) - 1):
+            raise ModelError(f"code {code} does not follow from the count {count} in {bits} bits")
+        return count + state / (capacitor_ratio * vdd)
+    if stage2_ratio is None:
+        raise ModelError("the second-order residue needs Cx2/Ci2")
+    clocks = CLOCKS[(order, bits)]
+    total = clocks * (clocks - 1) // 2
+    if not 0 <= count <= total or code != min(second_order_code(count, bits), (1 << bits) - 1):
+        raise ModelError(f"code {code} does not follow from the sum {count} in {bits} bits")
+    return (count + state / (capacitor_ratio * stage2_ratio * vdd)) * (1 << bits) / total
 
 
-def dc_conversion(folder, parameters, vdd, temperature, seed, bits, vin_fraction):
+def second_order_code(total_sum, bits):
+    """round(S 2^N / T) before saturation, in whole numbers, T = M (M - 1) / 2."""
+    clocks = CLOCKS[(2, bits)]
+    total = clocks * (clocks - 1) // 2
+    return (2 * total_sum * (1 << bits) + total) // (2 * total)
+
+
+def dc_conversion(folder, parameters, vdd, temperature, seed, bits, vin_fraction, order=1):
     """The first code after reset at a DC input, as the transistor bench judges it, its
-    count before saturation, and the integrator output at its load edge."""
+    count before saturation (the CoI2 sum in the second order), and the output at its
+    load edge of the last integrator (stage 2 in the second order)."""
     defines = model_defines(parameters, vdd, temperature, seed)
-    code, _, _, state, count = run_model(folder, f"dc{bits}", defines, bits, 1, vin_fraction)[0]
-    return code, count, state
+    entry = run_model(folder, f"dc{bits}" if order == 1 else f"dc{bits}_order2", defines, bits, 1,
+                      vin_fraction, order=order)[0]
+    return entry.code, entry.count, entry.state if order == 1 else entry.state2
 
 
 def ramp_linearity(record, bits):
@@ -433,12 +631,68 @@ def ramp_linearity(record, bits):
     return measure.linearity(codes, bits, low_code=0 if 0 in codes else 1)
 
 
-def main():
+def inner_ramp_linearity(record, bits):
+    """Linearity of a ramp inside the range, its lowest and highest codes the end codes."""
+    codes = [entry[0] for entry in record]
+    return measure.linearity(codes, bits, low_code=min(codes), high_code=max(codes))
+
+
+def sine_record(folder, name, defines, bits, order=1):
+    """Codes of the -3 dBFS sine about mid-supply, their rate and their SNDR."""
+    amplitude = 0.5 * 10 ** (SINE_LEVEL_DBFS / 20)
+    sine = run_model(folder, name, defines, bits, SINE_CONVERSIONS, 0.5, amplitude=amplitude,
+                     order=order)
+    times = np.array([entry.time for entry in sine])
+    rate = 1 / float(np.median(np.diff(times)))
+    return measure.sndr(np.array([entry.code for entry in sine], dtype=float), rate,
+                        frequency=SINE_FREQUENCY)
+
+
+def second_order(folder, vdd, vdd_logic, temperature, seed):
+    """The second-order rows: block parameters with stage 2, the 12-bit ramp inside
+    10 to 90%, the 12-bit sine and the end codes of both second-order modes."""
+    parameters = block_parameters(folder / "blocks", vdd, vdd_logic, order=2)
+    write_parameters(folder / "parameters.txt", parameters)
+    defines = model_defines(parameters, vdd, temperature, seed)
+
+    ramp = run_model(folder, "ramp12", defines, 12, ORDER2_RAMP_CONVERSIONS, *ORDER2_RAMP, order=2)
+    linearity = inner_ramp_linearity(ramp, 12)
+    tone = sine_record(folder, "sine12", defines, 12, order=2)
+    ends = {}
+    for bits in (10, 12):
+        for fraction in ORDER2_END_INPUTS:
+            entry = run_model(folder, f"end{bits}_{round(100 * fraction)}", defines, bits, 1,
+                              fraction, order=2)[0]
+            ends[bits, fraction] = entry.code
+
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"order2_inl_lsb = {abs(linearity.worst_inl):.4f}")
+    print(f"order2_inl_code = {linearity.worst_inl_code}")
+    print(f"order2_dnl_lsb = {abs(linearity.worst_dnl):.4f}")
+    print(f"order2_dnl_code = {linearity.worst_dnl_code}")
+    codes = [entry.code for entry in ramp]
+    print(f"order2_ramp_low_code = {min(codes)}")
+    print(f"order2_ramp_high_code = {max(codes)}")
+    print(f"order2_ramp_per_code = {len(codes) / (max(codes) - min(codes) + 1):.2f}")
+    print(f"order2_histogram_resolution_lsb = {(max(codes) - min(codes) + 1) / len(codes):.3f}")
+    print(f"order2_sndr_db = {tone.sndr:.2f}")
+    for (bits, fraction), code in ends.items():
+        print(f"order2_code{bits}_at_{round(100 * fraction)} = {code}")
+    return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--order", type=int, choices=(1, 2), default=1)
+    args = parser.parse_args(arguments)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    if args.order == 2:
+        return second_order(folder, vdd, vdd_logic, temperature, seed)
 
     parameters = block_parameters(folder / "blocks", vdd, vdd_logic)
     write_parameters(folder / "parameters.txt", parameters)
@@ -455,12 +709,7 @@ def main():
     linearity10 = measure.transition_linearity(levels, 10, low_code=bottom)
 
     # 10-bit sine
-    amplitude = 0.5 * 10 ** (SINE_LEVEL_DBFS / 20)
-    sine = run_model(folder, "sine10", defines, 10, SINE_CONVERSIONS, 0.5, amplitude=amplitude)
-    times = np.array([entry[2] for entry in sine])
-    rate = 1 / float(np.median(np.diff(times)))
-    tone = measure.sndr(np.array([entry[0] for entry in sine], dtype=float), rate,
-                        frequency=SINE_FREQUENCY)
+    tone = sine_record(folder, "sine10", defines, 10)
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // The logic of rtl/ around the modulator model, fed a ramp, a sine or a DC input,
-// or searching the code transitions by bisection of a DC input (TRANSITIONS).
+// or searching the code transitions by bisection of a DC input (TRANSITIONS), in
+// the first-order modes or the second-order ones (SECOND_ORDER).
 // analysis/model.py sets the parameters with -D and reads one line for each code.
 
 `ifndef VDDA
@@ -49,6 +50,42 @@
 `ifndef COMPARATOR_OFFSET
 `define COMPARATOR_OFFSET 0.0
 `endif
+`ifndef STAGE2_RATIO
+`define STAGE2_RATIO 0.125
+`endif
+`ifndef STAGE2_STEP_GAIN
+`define STAGE2_STEP_GAIN 1.0
+`endif
+`ifndef STAGE2_OTA_GAIN
+`define STAGE2_OTA_GAIN 1.0e30
+`endif
+`ifndef STAGE2_OTA_OFFSET
+`define STAGE2_OTA_OFFSET 0.0
+`endif
+`ifndef STAGE2_KICK
+`define STAGE2_KICK 0.0
+`endif
+`ifndef STAGE2_SLEW_UP
+`define STAGE2_SLEW_UP 1.0e30
+`endif
+`ifndef STAGE2_SLEW_DOWN
+`define STAGE2_SLEW_DOWN 1.0e30
+`endif
+`ifndef STAGE2_SETTLING_TAU
+`define STAGE2_SETTLING_TAU 1.0e-30
+`endif
+`ifndef STAGE2_RESET_STATE
+`define STAGE2_RESET_STATE 0.0
+`endif
+`ifndef STAGE2_RELEASE_STATE
+`define STAGE2_RELEASE_STATE 0.0
+`endif
+`ifndef ADDER_OUT1_WEIGHT
+`define ADDER_OUT1_WEIGHT 0.333333333333333
+`endif
+`ifndef ADDER_OUT2_WEIGHT
+`define ADDER_OUT2_WEIGHT 0.666666666666667
+`endif
 `ifndef DECISION_DELAY_NS
 `define DECISION_DELAY_NS 40.0
 `endif
@@ -63,6 +100,9 @@
 `endif
 `ifndef LONG
 `define LONG 1'b0
+`endif
+`ifndef SECOND_ORDER
+`define SECOND_ORDER 1'b0
 `endif
 `ifndef CONVERSIONS
 `define CONVERSIONS 4
@@ -102,10 +142,11 @@ module model_tb;
 
     localparam real PERIOD_NS = 1.0e3 / 2.86;
     localparam real TWO_PI = 6.283185307179586;
-    localparam int  CONVERSION_CLOCKS = `LONG ? 1028 : 260;
+    localparam int  CONVERSION_CLOCKS = `SECOND_ORDER ? (`LONG ? 516 : 132) : (`LONG ? 1028 : 260);
     localparam real RECORD_NS = `CONVERSIONS * CONVERSION_CLOCKS * PERIOD_NS;
-    localparam int  TOP_CODE = `LONG ? 1023 : 255;
-    localparam real LSB = `LONG ? 1.0 / 1024.0 : 1.0 / 256.0;
+    localparam int  BITS = `SECOND_ORDER ? (`LONG ? 12 : 10) : (`LONG ? 10 : 8);
+    localparam int  TOP_CODE = (1 << BITS) - 1;
+    localparam real LSB = 1.0 / (1 << BITS);
     localparam int  LAST_CODE = (`LAST_CODE < TOP_CODE) ? `LAST_CODE : TOP_CODE;
 
     logic       clock = 1'b0;
@@ -117,7 +158,7 @@ module model_tb;
     logic       code_long;
     logic       code_order;
     logic       stage2_enable;
-    logic [10:0] count;
+    int         count;
     real        vin;
     real        fraction;
     real        release_ns = 0.0;
@@ -140,7 +181,7 @@ module model_tb;
         .clock            (clock),
         .reset_n          (reset_n),
         .long_conversion  (`LONG),
-        .second_order     (1'b0),
+        .second_order     (`SECOND_ORDER),
         .decision         (decision),
         .integrator_reset (integrator_reset),
         .stage2_enable    (stage2_enable),
@@ -166,6 +207,18 @@ module model_tb;
         .RESET_STATE       (`RESET_STATE),
         .RELEASE_STATE     (`RELEASE_STATE),
         .COMPARATOR_OFFSET (`COMPARATOR_OFFSET),
+        .STAGE2_RATIO      (`STAGE2_RATIO),
+        .STAGE2_STEP_GAIN  (`STAGE2_STEP_GAIN),
+        .STAGE2_OTA_GAIN   (`STAGE2_OTA_GAIN),
+        .STAGE2_OTA_OFFSET (`STAGE2_OTA_OFFSET),
+        .STAGE2_KICK       (`STAGE2_KICK),
+        .STAGE2_SLEW_UP    (`STAGE2_SLEW_UP),
+        .STAGE2_SLEW_DOWN  (`STAGE2_SLEW_DOWN),
+        .STAGE2_SETTLING_TAU (`STAGE2_SETTLING_TAU),
+        .STAGE2_RESET_STATE (`STAGE2_RESET_STATE),
+        .STAGE2_RELEASE_STATE (`STAGE2_RELEASE_STATE),
+        .ADDER_OUT1_WEIGHT (`ADDER_OUT1_WEIGHT),
+        .ADDER_OUT2_WEIGHT (`ADDER_OUT2_WEIGHT),
         .SENSOR_SIGMA      (`SENSOR_SIGMA),
         .THERMAL_NOISE     (`THERMAL_NOISE),
         .SEED              (`SEED),
@@ -203,19 +256,22 @@ module model_tb;
             fraction_count++;
         end
 
-    // The count before saturation, read ahead of the load edge
+    // The count before saturation, or the CoI2 sum before scaling, read ahead of the
+    // load edge
     always @(posedge clock)
-        if (logic_core.counter.load) count = logic_core.counter.total;
+        if (logic_core.counter.load)
+            count = logic_core.counter.order ? logic_core.counter.sum : logic_core.counter.total;
 
-    // Each code with the integrator output at the load edge, which the model changes
-    // only on falling edges.
+    // Each code with both integrator outputs at the load edge, which the model
+    // changes only on falling edges.
     always @(posedge clock) begin
         #1;
         if (code_valid) begin
-            $display("code index=%0d time_ns=%0.1f code=%0d long=%0d fraction=%0.9f state=%0.9e count=%0d",
-                     codes, $realtime, code, code_long,
+            $display({"code index=%0d time_ns=%0.1f code=%0d long=%0d order=%0d fraction=%0.9f ",
+                      "state=%0.9e state2=%0.9e count=%0d"},
+                     codes, $realtime, code, code_long, code_order ? 2 : 1,
                      fraction_sum / ((fraction_count > 0) ? fraction_count : 1), modulator.state,
-                     count);
+                     modulator.state2, count);
             codes++;
             fraction_sum = 0.0;
             fraction_count = 0;
