@@ -71,6 +71,8 @@ plots: python layout
 	signoff sim $(MAIN_CONFIG) integrator_loop --corner fast_cold --out build/plots/loop
 	$(PYTHON) -m analysis.plots --model build/plots/model/spec/model/slow_hot \
 	    --loop build/plots/loop/spec/integrator_loop/fast_cold
+	signoff sim $(MAIN_CONFIG) model_order2 --corner slow_hot --out build/plots/model_order2
+	$(PYTHON) -m analysis.plots --model2 build/plots/model_order2/spec/model_order2/slow_hot
 	$(PYTHON_EXE) layout/picture.py
 
 slice: python rtl layout

@@ -93,18 +93,40 @@ def dnl_plot(folder, output):
     figure.savefig(output, dpi=90)
 
 
-def spectrum_plot(folder, output):
-    codes, _, times = read_record(folder, "sine10")
+def inner_ramp_plot(folder, output, name="ramp12", bits=12):
+    """INL and DNL of a ramp inside the range, its lowest and highest codes the end codes."""
+    codes, fractions, times = read_record(folder, name)
+    result = model.inner_ramp_linearity(list(zip(codes, fractions, times)), bits)
+    low, high = int(codes.min()), int(codes.max())
+    figure, (inl, dnl) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    code_axis = np.arange(result.inl.size)
+    inl.plot(code_axis, result.inl, drawstyle="steps-mid", linewidth=0.5)
+    inl.set_ylabel("INL (LSB)")
+    inl.set_title(f"{bits} bits, codes {low} to {high}, {len(codes) / (high - low + 1):.1f} "
+                  f"conversions a code\nworst INL {result.worst_inl:+.3f} LSB at code "
+                  f"{result.worst_inl_code}", fontsize=9)
+    dnl.plot(code_axis, result.dnl, drawstyle="steps-mid", linewidth=0.3)
+    dnl.set_ylabel("DNL (LSB)")
+    dnl.set_xlabel("code")
+    dnl.set_xlim(low, high)
+    for axis in (inl, dnl):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def spectrum_plot(folder, output, name="sine10", bits=10):
+    codes, _, times = read_record(folder, name)
     rate = 1 / float(np.median(np.diff(times)))
     samples = codes.astype(float)
     tone = measure.sndr(samples, rate, frequency=model.SINE_FREQUENCY)
-    frequency, level = measure.spectrum(samples, rate, full_scale=512.0)
+    frequency, level = measure.spectrum(samples, rate, full_scale=float(1 << (bits - 1)))
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(frequency, level, linewidth=0.5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("level (dBFS)")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"10 bits, {len(samples)} codes at {rate:.0f} S/s, SNDR {tone.sndr:.1f} dB",
+    axis.set_title(f"{bits} bits, {len(samples)} codes at {rate:.0f} S/s, SNDR {tone.sndr:.1f} dB",
                    fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -113,14 +135,22 @@ def spectrum_plot(folder, output):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--loop", required=True, help="run folder of integrator_loop")
-    parser.add_argument("--model", required=True, help="run folder of the model bench")
+    parser.add_argument("--loop", help="run folder of integrator_loop")
+    parser.add_argument("--model", help="run folder of the model bench")
+    parser.add_argument("--model2", help="run folder of the model_order2 bench")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    loop_gain_plot(args.loop, os.path.join(args.out, "loop_gain.png"))
-    transfer_plot(args.model, os.path.join(args.out, "transfer_inl8.png"))
-    dnl_plot(args.model, os.path.join(args.out, "dnl10.png"))
-    spectrum_plot(args.model, os.path.join(args.out, "spectrum10.png"))
+    if args.loop is None and args.model is None and args.model2 is None:
+        parser.error("no run folder given")
+    if args.loop is not None:
+        loop_gain_plot(args.loop, os.path.join(args.out, "loop_gain.png"))
+    if args.model is not None:
+        transfer_plot(args.model, os.path.join(args.out, "transfer_inl8.png"))
+        dnl_plot(args.model, os.path.join(args.out, "dnl10.png"))
+        spectrum_plot(args.model, os.path.join(args.out, "spectrum10.png"))
+    if args.model2 is not None:
+        inner_ramp_plot(args.model2, os.path.join(args.out, "inl12_order2.png"))
+        spectrum_plot(args.model2, os.path.join(args.out, "spectrum12_order2.png"), "sine12", 12)
 
 
 if __name__ == "__main__":
