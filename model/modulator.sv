@@ -60,12 +60,13 @@ module modulator_model #(
 
     initial decision = 1'b0;
 
-    function automatic real uniform();
-        return ($unsigned($random(seed)) + 0.5) / 4294967296.0;
-    endfunction
-
+    // Box-Muller, the radius drawn first
     function automatic real gaussian(input real sigma);
-        return sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(TWO_PI * uniform());
+        real radius;
+        real angle;
+        radius = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+        angle  = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+        return sigma * $sqrt(-2.0 * $ln(radius)) * $cos(TWO_PI * angle);
     endfunction
 
     // Remaining output distance at the end of phase 2, signed like the travel.
@@ -73,14 +74,18 @@ module modulator_model #(
     function automatic real settling_remainder(input real distance, input real slew_up,
                                                input real slew_down, input real tau);
         real rate;
+        real magnitude;
+        real direction;
         real linear_span;
         real slew_time;
         rate        = (distance > 0.0) ? slew_up : slew_down;
+        magnitude   = (distance < 0.0) ? -distance : distance;
+        direction   = (distance < 0.0) ? -1.0 : 1.0;
         linear_span = rate * tau;
-        slew_time   = (abs_real(distance) > linear_span) ? (abs_real(distance) - linear_span) / rate : 0.0;
+        slew_time   = (magnitude > linear_span) ? (magnitude - linear_span) / rate : 0.0;
         if (slew_time >= PHASE2_TIME)
-            return sign_real(distance) * (abs_real(distance) - rate * PHASE2_TIME);
-        return sign_real(distance) * min_real(abs_real(distance), linear_span)
+            return direction * (magnitude - rate * PHASE2_TIME);
+        return direction * ((magnitude < linear_span) ? magnitude : linear_span)
                * $exp(-(PHASE2_TIME - slew_time) / tau);
     endfunction
 
@@ -98,18 +103,6 @@ module modulator_model #(
                  / (1.0 + (1.0 + ratio) / gain);
         shortfall = settling_remainder(target - (start + kick * bottom_step), slew_up, slew_down, tau);
         return target - shortfall * (ratio / (1.0 + ratio));
-    endfunction
-
-    function automatic real abs_real(input real value);
-        return (value < 0.0) ? -value : value;
-    endfunction
-
-    function automatic real sign_real(input real value);
-        return (value < 0.0) ? -1.0 : 1.0;
-    endfunction
-
-    function automatic real min_real(input real first, input real second);
-        return (first < second) ? first : second;
     endfunction
 
     // decision at the end of phase 2, on out1 or on the adder node
