@@ -60,7 +60,8 @@ module modulator_model #(
 
     initial decision = 1'b0;
 
-    // Box-Muller, the radius drawn first
+    // Box-Muller. The radius is drawn before the angle, which fixes the noise of a
+    // seeded record.
     function automatic real gaussian(input real sigma);
         real radius;
         real angle;
