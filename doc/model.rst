@@ -288,3 +288,213 @@ Note that the transistors themselves sit within 0.03 LSB of the ideal loop here
 (an ideal model gives 128.0000 at 50%), so at 0.25 LSB the row catches errors in
 the model's structure, such as a clock off, a wrong capacitor ratio or a lost
 step, rather than in its small parameters.
+
+Second-order mode
+-----------------
+
+In the second-order modes the logic raises stage2_enable for the whole conversion,
+and the model adds stage 2 and the adder. Stage 2 is a second integrator cell
+whose input capacitor Cx2 holds x1[n] from phase 1 and whose bottom plate falls to
+vcm in phase 2. That is a bottom-plate step of -x1[n], so the charge balance of
+stage 1 gives
+
+.. math::
+
+   x_{2t} = \frac{x_2\,(1 + 1/A_2) + g_2\,a_2\,(x_1 + V_{os2})}{1 + (1 + a_2)/A_2},
+   \qquad a_2 = C_{x2}/C_{i2}
+
+and stage 2 then takes its own kick, slew, linear settling and carry
+a2/(1 + a2), with the equations above. It uses the x1 that Cx2 held, so stage 2
+sees stage 1's output before stage 1 moves in the same phase 2. The comparator
+decides on the adder node,
+
+.. math::
+
+   b = (w_1 x_1 + w_2 x_2 > V_{cmp}), \qquad
+   w_1 = \frac{C_1}{C_1 + C_2 + C_p}, \quad w_2 = \frac{C_2}{C_1 + C_2 + C_p}
+
+where C1 and C2 are the adder's units from out1 and out2 and Cp is the sum node's
+own load, so V_cmp is the comparator's offset referred to the adder node. In the
+first-order modes x2 is held at 0 and the comparator sees x1, as before. The mode
+changes on the clock edge that ends the reset phase, which is also a strobe, so
+that strobe still sees the previous conversion's mode.
+
+The logic counts S, the sum over the M clocks of (M - 1 - k) b[k], and loads
+round(S 2^N / (M (M - 1)/2)), saturated at full code. The resolved value of the
+second order is
+
+.. math::
+
+   r_2 = \left(S + \frac{x_2[M]}{a_1 a_2\,\mathrm{vdda}}\right) \frac{2^N}{M (M - 1)/2}
+
+with x2[M] taken at the load edge, as x1 is in the first order. For ideal stages
+that start from zero, r2 is exactly 2^N (v_in + V_os1)/vdda + 2^(N+1) V_os2 /
+(a1 (M - 1) vdda), whatever the bits were. For example 20 mV of V_os2 moves a
+10-bit value at 3.0 V by 0.43 LSB, because stage 1's gain divides it.
+residue_lsb checks that the code follows from S before it resolves anything, and
+like the first order it resolves a saturated code from S.
+
+tests/test_model.py holds the known answers: r2 of the ideal loop at four inputs
+in both modes, V_os1 and V_os2 at +20 and -20 mV, and, with x1 held at -0.1 or
++0.1 V by an input of 0 or vdda, stage 2's kick of either sign, its linear carry,
+its step gain, its ratio and the leak of its finite gain. The adder's weights and
+V_cmp are checked at the first decision in both signs, and an adder that feeds x2
+with the wrong sign is seen to run away.
+
+Stage 2's parameters
+~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m analysis.model --order 2`` adds one block simulation to the four of
+the first order, benches/stage2_phase2.sp, at the same corner. It holds stage 2 as
+in the modulator: the integrator cell (its extraction), the transfer sampler and
+the real clock generator, with an ideal 2.5 uA into ibias. x1 is held at
+vcm - vdd/4 and then vcm + vdd/4 through 3 kOhm, the ends of stage 1's range,
+and each step's phase 2 is stretched to 1 us. The same deck holds one more copy of
+the OTA at 2.5 uA on its own supply, with the DC servo of benches/ota_ac.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - a2
+     - the cap_cmim units between top2 and bottom2 in circuits/transfer_sampler.sp
+       over those between sum and feedback in circuits/integrator.sp, each
+       counted as for C_s
+   * - w1, w2
+     - circuits/adder.sp: the units between sum and plate1 (C1) and between sum
+       and plate2 (C2), and the plain capacitors from sum to vss (Cp). The
+       comparator's input capacitance is not counted. The attenuation
+       (C1 + C2)/(C1 + C2 + Cp) is printed as adder_attenuation.
+   * - A2
+     - the OTA copy at 2.5 uA, the lower of the DC gains with its output at
+       vcm + 0.15 vdd and at vcm - 0.15 vdd, stage 2's swing in the 10 to 90%
+       range (0.42 V at 3.0 V) with some margin
+   * - g2
+     - the settled step over a2 x1, the mean of the two steps, with the model's
+       own finite-gain share taken out as for g
+   * - k2, SR2 up and down, τ2, V_os2
+     - the two steps, read as stage 1's are, except that SR2 is the steepest travel
+       after the kick over a 2 ns window
+   * - reset state, release state of stage 2
+     - the output at the end of reset and at the end of the first phase 1 after it
+   * - T, V_cmp, decision delay
+     - shared with stage 1
+
+A step of stage 2 (about 0.18 V with its kick) is hardly longer than the span that
+the OTA follows linearly, so the band between 80% and 40% of the distance would
+read the exponential's mean speed as a slew rate and make the model slew a step
+that does not. The steepest travel of a linear step is its distance over τ2, so the
+model's linear span SR2 τ2 then covers the whole step.
+
+.. list-table:: Stage 2's parameters, from ``signoff sim signoff/vasil_count.toml model_order2 --corner CORNER`` on the working tree of 2026-12-25, extracted OTA and integrator
+   :header-rows: 1
+
+   * - Parameter
+     - slow_hot
+     - typical
+   * - a2
+     - 0.125
+     - 0.125
+   * - w1, w2 (attenuation)
+     - 0.327, 0.654 (0.980)
+     - 0.327, 0.654 (0.980)
+   * - A2
+     - 72.5 dB
+     - 73.7 dB
+   * - g2 before the finite-gain share is taken out
+     - 0.988
+     - 0.993
+   * - k2
+     - 0.110
+     - 0.117
+   * - SR2 down, up
+     - 2.99, 3.54 V/us
+     - 3.97, 5.19 V/us
+   * - τ2
+     - 34.9 ns
+     - 22.9 ns
+   * - V_os2
+     - 0.17 mV
+     - 0.18 mV
+   * - reset state, release state
+     - 0.15 mV, 0.55 mV
+     - 0.19 mV, 0.59 mV
+   * - CPU time of the stage 2 bench
+     - 33 s
+     - 29 s
+
+Note that these runs used stand-ins of circuits/transfer_sampler.sp and
+circuits/adder.sp with the planned units (one unit for Cx2, C and 2C with 15 fF on
+the sum node), and every figure of this section must be taken again on the real
+cells.
+
+Records and figures
+~~~~~~~~~~~~~~~~~~~
+
+The second-order rows run as their own bench, model_order2, so that a failure
+there leaves the locked model rows alone. All records use the 12-bit mode except
+the end codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Record
+   * - order2_inl_lsb
+     - ramp from 10% to 90% of supply over 13824 conversions (4.2 a code),
+       code-density histogram between the ramp's own end codes, endpoint fit
+   * - order2_dnl_lsb
+     - the same histogram
+   * - order2_sndr_db
+     - -3 dBFS 200 Hz sine about mid-supply with the sensor's noise and kT/C,
+       1024 conversions at 5543 S/s
+   * - order2_code10_at_0, _at_100, order2_code12_at_0, _at_100
+     - one conversion at 0 and at 100% of supply in each second-order mode
+
+The ramp stays inside the mode's range, so its lowest and highest codes are only
+partly covered and serve as the end codes, and the endpoint line runs from the
+top edge of the low one to the bottom edge of the high one. The ramp advances
+1/4.2 LSB a conversion, so every code edge is placed to within 0.24 LSB
+(printed as order2_histogram_resolution_lsb), and that error does not add up
+along the ramp. This is enough against the row's 1 LSB, and a ramp of 8 a code
+would not fit the bench's time. The DNL of the same histogram has a floor of
+about twice that, 0.47 LSB, so it is printed only.
+
+.. list-table:: Second-order figures at slow_hot, from ``signoff sim signoff/vasil_count.toml model_order2 --corner slow_hot --out build/sim/order2_b`` on the working tree of 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - order2_inl_lsb (row model_order2_inl, at most 1 LSB)
+     - 0.344 LSB (code 2753)
+   * - order2_dnl_lsb (histogram, 4.2 a code)
+     - 0.289 LSB (code 432)
+   * - ramp end codes
+     - 410, 3686
+   * - order2_sndr_db
+     - 71.5 dB
+   * - 10-bit codes at 0 and 100%
+     - 16, 1023
+   * - 12-bit codes at 0 and 100%
+     - 16, 4095
+
+At 0% the first decision after reset is 1, because the reset state lies above the
+threshold, and it weighs M - 1, which is 16 LSB in both modes. At 100% every
+decision is 1, S is its full M (M - 1)/2, and the code saturates at full code.
+
+.. image:: inl12_order2.png
+
+.. image:: spectrum12_order2.png
+
+Both plots come from that run, by ``python3 -m analysis.plots --model2
+build/sim/order2_b/spec/model_order2/slow_hot``. The bench took 5.7 CPU-minutes
+at slow_hot on a shared machine, 86 s of it in the five block simulations (33 s in
+stage 2's), 233 s in the ramp and 21 s in the sine.
+
+For the transistors against the model in the second order, the adc command takes
+block_parameters(folder, vdd, vdd_logic, order=2), then dc_conversion(folder,
+parameters, vdd, temperature, seed, bits, vin_fraction, order=2), which gives the
+code, S and x2 at the load edge, and resolves both sides with residue_lsb(code, S,
+x2, vdd, parameters["capacitor_ratio"], bits, order=2,
+stage2_ratio=parameters["stage2_ratio"]).
