@@ -252,27 +252,40 @@ def main(argv=None):
     print(f"timestep_retries = {retries}")
 
     if args.model:
-        if "adc_load_state_v" not in values:
-            raise BenchError("adc_load_state_v missing from the log")
+        # The residue is stage 1's output in the first order and stage 2's in the second.
+        state_name = "adc_load_state_v" if args.order == 1 else "adc_load_state2_v"
+        if state_name not in values:
+            raise BenchError(f"{state_name} missing from the log")
+        state = values[state_name]
         temperature = float(os.environ["SIGNOFF_TEMP"])
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        parameters = model.block_parameters(folder / "blocks", vdd, vdd_logic)
+        parameters = model.block_parameters(folder / "blocks", vdd, vdd_logic, order=args.order)
         blocks = resource.getrusage(resource.RUSAGE_CHILDREN)
         model.write_parameters(folder / "parameters.txt", parameters)
         model_code, model_count, model_state = model.dc_conversion(
-            folder / "model", parameters, vdd, temperature, seed, args.bits, vin_fraction)
+            folder / "model", parameters, vdd, temperature, seed, args.bits, vin_fraction,
+            order=args.order)
         ratio = parameters["capacitor_ratio"]
-        residue = model.residue_lsb(code, count, values["adc_load_state_v"], vdd, ratio, args.bits)
-        model_residue = model.residue_lsb(model_code, model_count, model_state, vdd, ratio, args.bits)
+        stage2_ratio = parameters.get("stage2_ratio")
+        residue = model.residue_lsb(code, count, state, vdd, ratio, args.bits, order=args.order,
+                                    stage2_ratio=stage2_ratio)
+        model_residue = model.residue_lsb(model_code, model_count, model_state, vdd, ratio, args.bits,
+                                          order=args.order, stage2_ratio=stage2_ratio)
+        if args.order == 1:
+            saturated = count > code
+            model_saturated = model_count > model_code
+        else:
+            saturated = model.second_order_code(count, args.bits) > code
+            model_saturated = model.second_order_code(model_count, args.bits) > model_code
         print(f"block_cpu_s = {blocks.ru_utime + blocks.ru_stime - start.ru_utime - start.ru_stime:.1f}")
-        print(f"load_state_mv = {values['adc_load_state_v'] * 1e3:.4f}")
+        print(f"load_state_mv = {state * 1e3:.4f}")
         print(f"count = {count}")
-        print(f"code_saturated = {int(count > code)}")
+        print(f"code_saturated = {int(saturated)}")
         print(f"residue_lsb = {residue:.4f}")
         print(f"model_code = {model_code}")
         print(f"model_load_state_mv = {model_state * 1e3:.4f}")
         print(f"model_count = {model_count}")
-        print(f"model_code_saturated = {int(model_count > model_code)}")
+        print(f"model_code_saturated = {int(model_saturated)}")
         print(f"model_residue_lsb = {model_residue:.4f}")
         print(f"model_difference_lsb = {abs(model_code - code)}")
         print(f"model_residue_difference_lsb = {abs(model_residue - residue):.4f}")
