@@ -16,7 +16,7 @@ from analysis import model, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.86e6
 RAMP = 1e-6
-RESET_CLOCKS = 8
+RESET_CLOCKS = 3
 SYNCHRONISER_CLOCKS = 2
 CONVERSION_RESET_CLOCKS = 4
 TRAILING_CLOCKS = 2
@@ -162,7 +162,7 @@ def write_run(folder, bits, vin_fraction, vdd, vdd_logic, seed, stop=None, max_s
         sensor.write("+ )\n")
 
     parameters = {"vdd": vdd, "vdd_logic": vdd_logic, "vin_fraction": vin_fraction,
-                  "long": long_conversion(bits, order), "order": order - 1,
+                  "reset_clocks": RESET_CLOCKS, "long": long_conversion(bits, order), "order": order - 1,
                   "conversion_clocks": conversion_clocks(bits, order),
                   "stop_time": stop or stop_time(bits, order=order)}
     if max_step:

@@ -2,7 +2,7 @@ Vasil-count whole ADC on transistors with the logic in d_cosim
 
 * Defaults for a hand run. analysis/adc.py writes sensor.inc and the run's own values.
 .param vdd=3.3 vdd_logic=1.2 vin_fraction=0.5 long=0 order=0
-.param period=349.7n ramp=1u reset_clocks=8 conversion_clocks=260 stop_time=97u max_step=4n
+.param period=349.7n ramp=1u reset_clocks=3 conversion_clocks=260 stop_time=97u max_step=4n
 
 xmodulator vin vcm ibias clock_mod integrator_reset_mod stage2_enable_mod decision vdda_mod vddd_mod 0
 + modulator
@@ -35,20 +35,20 @@ vreset_n reset_n_source 0 pwl(0 0 {ramp + (reset_clocks + 1.25)*period} 0
 + {ramp + (reset_clocks + 1.25)*period + 1n} {vdd_logic})
 vlong long_source 0 {long*vdd_logic}
 vorder order_source 0 {order*vdd_logic}
-xdecision_buffer decision_buffered decision vddd_bench 0 sg13g2_buf_1
 
 * Logic
-abridge [clock_mod reset_n_source long_source order_source decision_buffered]
+* The bridges drive the modulator's logic inputs and read decision directly. A
+* standard cell costs as much as a modulator device at every timepoint, and the
+* modulator's own 25 fF is the load that decision sees.
+abridge [clock_mod reset_n_source long_source order_source decision]
 + [clock_digital reset_n_digital long_digital order_digital decision_digital] to_digital
 .model to_digital adc_bridge in_low=0.55 in_high=0.55 rise_delay=1n fall_delay=1n
 alogic [clock_digital reset_n_digital long_digital order_digital decision_digital]
 + [integrator_reset_digital code_valid_digital stage2_enable_digital] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["adc_logic_cosim"]
 aback [integrator_reset_digital code_valid_digital stage2_enable_digital]
-+ [integrator_reset_bridge code_valid stage2_enable_bridge] to_analog
-.model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=1n t_fall=1n
-xreset_buffer integrator_reset_mod integrator_reset_bridge vddd_bench 0 sg13g2_buf_1
-xstage2_buffer stage2_enable_mod stage2_enable_bridge vddd_bench 0 sg13g2_buf_1
++ [integrator_reset_mod code_valid stage2_enable_mod] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
 .csparam period={period} conversion_clocks={conversion_clocks} stop_time={stop_time}
 .csparam max_step={max_step}
@@ -57,8 +57,10 @@ xstage2_buffer stage2_enable_mod stage2_enable_bridge vddd_bench 0 sg13g2_buf_1
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run
 * time, so it is set back to 7. Without a 4 ns maximum step, two runs in five
 * stopped with "timestep too small" in the up-shifters or the comparator. A few runs
-* still stop, and analysis/adc.py then reruns them with 3 ns and then 1 ns.
-.option xtrtol=7 reltol=1e-3
+* still stop, and analysis/adc.py then reruns them with 3 ns and then 1 ns. KLU
+* takes the same timepoints and iterations as the default solver and factors the
+* matrix of both stages a fifth faster.
+.option xtrtol=7 reltol=1e-3 klu
 
 .control
 save v(code_valid) i(vdda_mod) i(vddd_mod)

@@ -46,7 +46,7 @@ r_bit_b bit_b_source bit_b 200
 
 .control
 save v(out) v(vcm) v(sum) v(phase2) v(phase2_late) v(reset)
-tran 0.1n $&stop_time 0 0.5n
+tran 0.1n $&stop_time 0 1n
 wrdata phase2.txt v(out) v(vcm) v(sum) v(phase2) v(phase2_late) v(reset)
 .endc
 

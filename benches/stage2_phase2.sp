@@ -60,7 +60,7 @@ print stage2_gain_low_db
 alter v_swing dc = 0
 
 save v(out) v(vcm) v(sum) v(out1) v(phase2) v(phase2_late) v(reset)
-tran 0.1n $&stop_time 0 0.5n
+tran 0.1n $&stop_time 0 1n
 wrdata stage2.txt v(out) v(vcm) v(sum) v(out1) v(phase2) v(phase2_late) v(reset)
 .endc
 

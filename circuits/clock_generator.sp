@@ -98,16 +98,12 @@ xmode_inv_p stage2_enable_b stage2_enable vddd vddd sg13_lv_pmos w=1u l=0.13u ng
 xmode_inv_n stage2_enable_b stage2_enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ lv, as the clock inverter
 
 * mode up-shifter
-xmode_pull mode_shifted_b stage2_enable vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
-xmode_pull_b mode_shifted stage2_enable_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
-xmode_load mode_shifted_b mode_shifted vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
-xmode_load_b mode_shifted mode_shifted_b vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
-
-* mode drivers
-xorder_p order mode_shifted_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ bias and park switches, no timing
-xorder_n order mode_shifted_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ bias and park switches, no timing
-xorder_b_p order_b order vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ bias and park switches, no timing
-xorder_b_n order_b order vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ bias and park switches, no timing
+* The mode only changes between conversions and drives static switches, so order
+* and order_b come straight from the shifter without drivers.
+xmode_pull order_b stage2_enable vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
+xmode_pull_b order stage2_enable_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ same ratio as the clock shifter
+xmode_load order_b order vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
+xmode_load_b order order_b vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 $ narrow and long, weak pull-up
 
 * stage 2 reset, reset or the first-order modes
 xstage2_reset_pa stage2_reset reset_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND of reset_b and order

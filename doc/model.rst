@@ -94,7 +94,7 @@ figures and written beside the run as parameters.txt.
        1/(1 + (1 + a)/A)
    * - k, SR up and down, τ, V_os
      - the same bench, two full-scale steps (10% of supply with b = 1, 90% with
-       b = 0) in a phase 2 stretched to 2 us, so that each settles completely
+       b = 0) in a phase 2 stretched to 1 us, so that each settles completely
    * - T
      - the same bench, phase2_late rising to phase2 falling in an ordinary clock
    * - reset state, release state

@@ -10,14 +10,14 @@ PERIOD = adc.PERIOD
 
 def test_stop_time_leaves_the_first_code_inside_the_run():
     for bits, counted in ((8, 256), (10, 1024)):
-        code_time = adc.RAMP + (15 + counted) * PERIOD
+        code_time = adc.RAMP + (10 + counted) * PERIOD
         margin = adc.stop_time(bits) - code_time
         assert 2 * PERIOD < margin < 4 * PERIOD
 
 
 def test_stop_time_grows_by_the_extra_counted_clocks():
     assert adc.stop_time(10) - adc.stop_time(8) == pytest.approx(768 * PERIOD, rel=1e-9)
-    assert adc.stop_time(8) == pytest.approx(96.9e-6, abs=0.1e-6)
+    assert adc.stop_time(8) == pytest.approx(95.1e-6, abs=0.1e-6)
 
 
 def test_stop_time_refuses_other_lengths():
