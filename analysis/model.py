@@ -367,9 +367,8 @@ def stage2_parameters(folder, vdd, vdd_logic):
     parameters = stage2_capacitors()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stage2_stimulus.inc").write_text(stage2_stimulus(vdd, vdd_logic))
-    includes = [ROOT / "circuits" / "transfer_sampler.sp"]
     text = spice.run(folder, spice.corner_deck("benches/stage2_phase2.sp",
-                                               {"vdd": vdd, "vdd_logic": vdd_logic}, includes))
+                                               {"vdd": vdd, "vdd_logic": vdd_logic}))
     gain = spice.printed_values(text, ["stage2_gain_high_db", "stage2_gain_low_db"])
     wave = spice.read_wrdata(folder / "stage2.txt", STAGE2_WAVE_COLUMNS)
     parameters["stage2_ota_gain_db"] = min(gain.values())

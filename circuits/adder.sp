@@ -5,10 +5,10 @@
 * within 1 ns of strobe, and the comparator must still see the sum while it regenerates.
 
 * plates to vcm and sum to vcm in phase 1
-xn_plate1_vcm plate1 phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ at vcm, small is enough
-xp_plate1_vcm plate1 phase1_late_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel charge close to the NMOS
-xn_plate2_vcm plate2 phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ at vcm, small is enough
-xp_plate2_vcm plate2 phase1_late_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel charge close to the NMOS
+* The plates go to out1 and out2 next, so their own switches' charge never reaches
+* sum and an NMOS alone will do.
+xn_plate1_vcm plate1 phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ at vcm, a few kOhm settles the plate in ns
+xn_plate2_vcm plate2 phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ at vcm, a few kOhm settles the plate in ns
 xn_sum_vcm sum phase1_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ small, its charge lands on sum as a fixed offset
 xp_sum_vcm sum phase1_late_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel charge close to the NMOS
 

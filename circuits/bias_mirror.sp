@@ -15,8 +15,7 @@ xp_off mirror order vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1  $ holds the mirro
 xn_bias_off ibias2 order_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ drains ibias2, so the second OTA draws nothing
 
 * out2 parked at vcm in the first-order modes
-xn_park out2 order_b vcm vss sg13_hv_nmos w=2u l=0.45u ng=1  $ a few kOhm, absorbs the transfer sampler's charge each clock
-xp_park out2 order vcm vdda sg13_hv_pmos w=4u l=0.4u ng=1  $ a few kOhm, with the NMOS near vcm
+xn_park out2 order_b vcm vss sg13_hv_nmos w=4u l=0.45u ng=1  $ about 5 kOhm at vcm, absorbs the transfer sampler's charge each clock
 
 * estimated wire loads
 c_wire_mirror mirror vss 5f  $ estimated wire load

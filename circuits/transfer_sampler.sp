@@ -6,8 +6,9 @@ xn_sample out1 phase1_late bottom2 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ small, 
 xp_sample out1 phase1_late_b bottom2 vdda sg13_hv_pmos w=2u l=0.4u ng=1  $ wider for the weaker PMOS, carries the top of the swing
 
 * bottom plate to vcm in phase 2
+* It opens after the top plate has left sum2, so its charge stays off stage 2 and
+* an NMOS alone will do.
 xn_release bottom2 phase2_late vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ at vcm, small is enough
-xp_release bottom2 phase2_late_b vcm vdda sg13_hv_pmos w=1.2u l=0.4u ng=1  $ channel charge close to the NMOS
 
 * Cx2 = 250 fF, so a2 = Cx2/Ci2 = 1/8
 xc_transfer top2 bottom2 cap_cmim w=12.86u l=12.86u  $ one 250 fF unit, as in Ci2
