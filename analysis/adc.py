@@ -74,15 +74,13 @@ def modulator_power(vdda_current, vddd_current, vdda, vddd, bias_current=BIAS_CU
 
 
 def sensor_pwl(level, clocks, seed, period=PERIOD, start=RAMP, sigma=None):
-    """One noise value per clock, stepped on the rising clock edge while the sampler is
-    open. The clock's own edge already holds the solver to short steps there, and a
-    step in the quiet middle of phase 2 cost about 3% more timepoints."""
+    """One noise value per clock, stepped in the middle of phase 2 while the sampler is open."""
     sigma = model.sensor_sigma() if sigma is None else sigma
     noise = np.random.default_rng(seed).normal(0.0, sigma, clocks)
     points = [(0.0, 0.0), (start, level)]
     first = start + period
     for index, value in enumerate(noise):
-        edge = first + (index + 1) * period
+        edge = first + (index + 0.75) * period
         points.append((edge, points[-1][1]))
         points.append((edge + 1e-9, level + value))
     return points

@@ -1,10 +1,11 @@
 Vasil-count datasheet
 =====================
 
-Vasil-count is a first-order incremental delta-sigma ADC for one single-ended
-channel of an AMR angle sensor. From a 2.86 MHz clock it gives 8 bits at 11.0
-kS/s or 10 bits at 2.78 kS/s, and the code is the input's fraction of the supply,
-so the conversion is ratiometric to the bridge supply. The modulator runs from 3.0
+Vasil-count is an incremental delta-sigma ADC for one single-ended channel of an
+AMR angle sensor. From a 2.86 MHz clock its first-order loop gives 8 bits at 11.0
+kS/s or 10 bits at 2.78 kS/s, and a second-order mode of the same modulator gives
+10 bits at 21.7 kS/s or 12 bits at 5.5 kS/s. The code is the input's fraction of the
+supply in every mode, so the conversion is ratiometric to the bridge supply. The modulator runs from 3.0
 to 3.6 V on sg13_hv devices and the decimator with its conversion control runs on
 sg13g2_stdcell at 1.2 V. The OTA and the integrator are drawn, and every figure of
 a row that holds them comes from their extraction. The other blocks run on their
@@ -45,12 +46,16 @@ Pins
    * - long_conversion
      - in
      - vddd
-     - 0 for 8 bits (256 clocks), 1 for 10 bits (1024 clocks), taken at the end of
+     - The longer conversion of the loop order (table below), taken at the end of
        each conversion's reset phase
-   * - code[9:0]
+   * - second_order
+     - in
+     - vddd
+     - 1 for the second-order loop, taken with long_conversion
+   * - code[11:0]
      - out
      - vddd
-     - Saturated count, LSB-aligned, held until the next code
+     - Saturated code, LSB-aligned, held until the next code
    * - code_valid
      - out
      - vddd
@@ -59,10 +64,48 @@ Pins
      - out
      - vddd
      - Length of the conversion that gave code
+   * - code_order
+     - out
+     - vddd
+     - 1 when a second-order conversion gave code
    * - vdda, vddd, vss
      - supply
      -
      - 3.0 to 3.6 V for the modulator, 1.08 to 1.32 V for the logic, one ground
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - second_order
+     - long_conversion
+     - Bits
+     - Counted clocks M
+     - Clocks a conversion
+     - Rate at 2.86 MHz
+   * - 0
+     - 0
+     - 8
+     - 256
+     - 260
+     - 11.0 kS/s
+   * - 0
+     - 1
+     - 10
+     - 1024
+     - 1028
+     - 2.78 kS/s
+   * - 1
+     - 0
+     - 10
+     - 128
+     - 132
+     - 21.7 kS/s
+   * - 1
+     - 1
+     - 12
+     - 512
+     - 516
+     - 5.5 kS/s
 
 Operation
 ---------
@@ -111,11 +154,21 @@ Blocks
      - Static preamplifier, StrongARM latch reset while strobe is low, NOR SR
        latch
    * - clock_generator
-     - Up-shifters for clock and integrator_reset, non-overlap generator with late
-       phases, strobe from the fall of phase2_late, down-shifter from bit to
-       decision
+     - Up-shifters for clock, integrator_reset and stage2_enable, non-overlap
+       generator with late phases, strobe from the fall of phase2_late, stage 2's
+       reset, down-shifter from bit to decision with 25 fF on decision
+   * - transfer_sampler
+     - Transmission gate from out1 to Cx2's bottom plate (phase1_late), NMOS from it
+       to vcm (phase2_late), Cx2 = 1 x 250 fF
+   * - adder
+     - C (1 unit) from out1 and 2C (2 units) onto the comparator's input, plates and
+       sum at vcm on phase1_late, plates on out1 and out2 in phase 2
+   * - bias_mirror
+     - A quarter of the 10 uA reference for the second OTA (2.61 uA at typical),
+       off with out2 parked at vcm in the first-order modes
    * - modulator
-     - Wiring of the six cells (circuits/modulator.sp)
+     - Wiring of the cells, with stage 2 a second instance of the integrator
+       (circuits/modulator.sp)
 
 Timing in one clock
 -------------------

@@ -70,7 +70,7 @@ def test_sensor_sigma_known_answer():
     assert model.sensor_sigma() == pytest.approx(0.474e-3, rel=1e-3)
 
 
-def test_sensor_pwl_steps_on_the_rising_edge_and_repeats_with_its_seed():
+def test_sensor_pwl_steps_in_phase_two_and_repeats_with_its_seed():
     points = adc.sensor_pwl(1.65, 2000, seed=3)
     assert points == adc.sensor_pwl(1.65, 2000, seed=3)
     assert points != adc.sensor_pwl(1.65, 2000, seed=4)
@@ -78,7 +78,7 @@ def test_sensor_pwl_steps_on_the_rising_edge_and_repeats_with_its_seed():
     assert np.all(np.diff(times) > 0)
     steps = times[2::2] - adc.RAMP - PERIOD
     phase = np.mod(steps, PERIOD) / PERIOD
-    assert np.allclose(np.minimum(phase, 1 - phase), 0.0, atol=1e-3)
+    assert np.allclose(phase, 0.75, atol=1e-3)
     values = np.array([value for _, value in points[3::2]]) - 1.65
     assert abs(values.mean()) < 0.1 * model.sensor_sigma()
     assert values.std() == pytest.approx(model.sensor_sigma(), rel=0.05)
