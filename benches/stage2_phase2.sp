@@ -4,7 +4,7 @@ Vasil-count stage 2 phase-2 steps and OTA gain for the model, at the quarter bia
 * held on stage 1's output. Each step's phase 2 is stretched so that it settles completely.
 .param vdd=3.3 vdd_logic=1.2
 
-* stage 2, its input sampler and the adder, clocked as in the modulator
+* stage 2 and its input sampler, clocked as in the modulator
 * The integrator's reset follows integrator_reset here, as stage2_reset does in
 * the second-order modes.
 xclock clock integrator_reset vddd bit decision phase1 phase1_b phase1_late phase1_late_b
@@ -13,7 +13,6 @@ xclock clock integrator_reset vddd bit decision phase1 phase1_b phase1_late phas
 xtransfer out1 bottom2 top2 vcm phase1_late phase1_late_b phase2_late phase2_late_b vdda 0 transfer_sampler
 xintegrator top2 sum out out vcm ibias phase1 phase1_b phase2 phase2_b stage2_reset stage2_reset_b vdda 0
 + integrator
-xadder out1 out adder_sum vcm phase1_late phase1_late_b phase2 phase2_b vdda 0 adder
 
 * The same OTA alone at the same bias, on its own supply and vcm, for its DC gain.
 * The servo closes its loop at DC only, so out_gain sits at vcm plus the offset plus

@@ -656,6 +656,100 @@ The whole modulator takes 0.350 mW with the bias counted at vdda (adc8 at 50%,
 OTA and integrator extracted), and the logic takes 10.1 uW at 1.2 V from the flow,
 both in the same CI run.
 
+Second-order mode
+-----------------
+
+With second_order high the same modulator runs as a second-order CIFF loop. Stage 1
+is unchanged, and a second instance of the integrator cell follows it. The
+transfer sampler charges Cx2 to out1 in phase 1, while stage 1 holds x1[n], and
+drops its bottom plate to vcm in phase 2, so stage 2 takes a2 x1[n] before stage 1
+moves. The adder puts (x1 + 2 x2)/3 onto the comparator's input, so the loop is
+
+.. math::
+
+   x_1[n+1] = x_1[n] + a_1 (v_{in} - b[n]\,v_{dda}), \qquad
+   x_2[n+1] = x_2[n] + a_2\,x_1[n], \qquad
+   b[n] = (x_2[n] + x_1[n]/2 > 0)
+
+with a1 = Cs/Ci = 1/4 and a2 = Cx2/Ci2 = 1/8. After M clocks from zero the
+decimator's cascade of two accumulators gives
+
+.. math::
+
+   S = \sum_{k=0}^{M-1} (M - 1 - k)\,b[k] = \frac{M (M - 1)}{2}\,\frac{v_{in}}{v_{dda}}
+       - \frac{x_2[M]}{a_1 a_2\,v_{dda}}
+
+and the logic loads round(S 2^N / (M (M - 1)/2)), saturated at full code. The
+weights hold no capacitor ratio, so the gain is still vin/vdda and the conversion
+stays ratiometric. a2, the adder's weights and Ci2 shape the loop and only move
+the residue x2[M]. The sum is formed by capacitors before the comparator's
+preamplifier, because a pair with a 3 uA tail steers its whole current once its
+input passes about 0.14 V, while x1 swings to 0.68 V.
+
+The loop equations were swept over 161 inputs from 10 to 90% of supply before the
+circuits were built (``make sweep``, table in doc/second_order_sweep.txt). The
+worst residue is 0.28 LSB of 10 bits at M = 128 and 0.08 LSB of 12 bits at M = 512,
+with |x1| at most 0.68 V and |x2| at most 0.42 V at vdda 3.0 V (0.81 and 0.51 V at
+3.6 V). A 10 mV comparator offset, 46 dB in both OTAs or 7 mV in the second OTA
+each move the 10-bit residue to at most 0.40 LSB. The mode's range is 10 to 90% of
+supply, because x2 reaches 0.89 V from 5 to 95%.
+
+In the first-order modes the bias mirror is off, stage 2 is held in reset with out2
+parked at vcm, and the comparator decides on x1/3, which has the sign of x1. The
+second OTA then draws about 1 pA at typical and 0.8 nA at slow_hot
+(benches/integrator2_loop.sp). The mode is synchronised like long_conversion and
+taken at the end of each conversion's reset phase, where stage2_enable rises or
+falls with integrator_reset.
+
+Codes at the ends of the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first decision after reset weighs M - 1 in S, which is 16 LSB in both
+second-order modes, and reset leaves the loop just above the comparator's
+threshold. An input at 0% therefore gives code 16, not 0, and one at 100%
+saturates at 1023 or 4095. Inputs below about 0.4% of supply all give 16. The
+equations (``make sweep``) and the model at typical and slow_hot give 16 and 1023
+in the 10-bit mode and 16 and 4095 in the 12-bit mode. The linearity of this mode
+is therefore specified on ramps inside 10 to 90%.
+
+Rows of the second-order mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Run
+@@ROWS@@
+
+@@ROWS_NOTE@@
+
+.. list-table:: 12-bit mode on transistors (``make order2_12bit``, table in doc/order2_12bit_codes.txt)
+   :header-rows: 1
+
+   * - Input
+     - Ideal
+     - Code
+@@CODES12@@
+
+The 12-bit mode has no transistor row, because three runs of 531 clocks would
+double the CPU time of CI. Its linearity and noise come from the model.
+
+.. image:: inl12_order2.png
+
+The 12-bit INL from a ramp inside 10 to 90% of supply, 13824 conversions (4.2 a
+code), endpoint fit between the ramp's own end codes, with block parameters of
+slow_hot. Every code edge is placed to within 0.24 LSB by the ramp's step.
+
+.. image:: spectrum12_order2.png
+
+A -3 dBFS, 200 Hz sine in the 12-bit mode, 1024 codes at 5543 S/s with the
+sensor's noise and kT/C, windowed with a 4-term Blackman-Harris.
+
 Limits of this release
 ----------------------
 

@@ -424,3 +424,30 @@ A comparison in a control-section let was read as a redirect
    ``let held = (start > high) & (end > high)`` stopped the clock generator's bench
    with "ambiguous output redirect", because ngspice reads > in a .control line as
    output redirection. The bench uses ``gt``.
+
+Stage 2 made every first-order clock half as dear again
+   With stage 2 parked in the first-order runs, the typical slice cost 1.55 times
+   the CPU of the slice without it (whole ngspice processes, median of three pairs),
+   with the same timepoints and Newton iterations. Device evaluation is nearly all
+   of a timepoint, and the modulator went from about 150 to 227 MOS. The runs were
+   made cheaper where nothing is judged: KLU for the matrix, 3 clocks of reset_n
+   in place of 8, the logic's bridges driving the modulator without standard
+   cells, the mode shifter without drivers, NMOS-only switches where their charge
+   cannot reach a summing node, the scale-end runs without the model, and a 1 us
+   stretched phase 2 with 1 ns steps in the model's block benches.
+
+The sensor's noise step on the clock edge cost more, not less
+   Timepoints gather after each clock edge, so the sensor's noise step was moved
+   from the middle of phase 2 onto the rising edge. The slice then took 1.6% more
+   Newton iterations (44658 against 43935) and no less CPU, so the step stays in
+   the middle of phase 2.
+
+The stage-2 block bench kept the old clock generator's ports
+   benches/stage2_phase2.sp was written against stand-ins before the clock
+   generator gained stage2_enable, order and stage 2's reset, and ngspice stopped
+   with "Too few parameters for subcircuit type clock_generator" once the real
+   cells landed. The bench now drives stage2_enable high and takes stage 2's reset
+   from the clock generator. With the adder's 2C plate on out2 as well, the
+   plate's charge at the start of phase 2 overlapped the step, and the step gain
+   read 1.073 against 0.993 on the stage2_step bench, so out2 keeps the cell's own
+   load alone.

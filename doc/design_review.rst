@@ -364,3 +364,82 @@ the plan gave for keeping parallel fingers apart. The architecture did not chang
      - tests/test_model.py: both orders of a saturated and an unsaturated side
        (0.013 LSB apart), a code that does not follow from its count, and the
        ideal model's full count of 256 from a state above the threshold.
+
+Fifth round
+-----------
+
+The second-order mode and the drawn modulator were planned and reviewed before
+they were built. One reviewer read the specification and the whole plan and
+checked the loop equations in numpy, and the landed first-order IP was run again
+at the same time. The findings below are those of the second-order mode and the
+clock generator. The mode was then built with each fix in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The comparator's preamplifier cannot add x2 + x1/2. A pair with a 3 uA tail
+       steers its whole current past about 0.14 V, and x1 reaches 0.68 V. At
+       x1 = +0.45 V and x2 = -0.188 V, a state that the loop visits at 10%, the sum
+       is +0.037 V but two pairs would decide 0, and 16% of decisions on the loop's
+       trajectories flip.
+     - high
+     - A passive adder (circuits/adder.sp) puts (x1 + 2 x2)/3 onto the single
+       pair's input, with plates and sum reset to vcm on phase1_late so that the sum
+       still stands while the comparator regenerates. Its plate switches are scaled
+       with their capacitors, so their charge leaves the weight of x1 at 0.494 to
+       0.496.
+     - Row adder_decision (that state and its mirror image, every corner). The
+       sweep of the loop equations with the adder's attenuation and the
+       comparator's offset (``make sweep``).
+   * - O2
+     - The first decision after reset weighs M - 1 in the CoI2 sum, 16 LSB in both
+       second-order modes, and reset leaves the loop just above the threshold.
+       Inputs from 0 to 0.4% give code 16, and an endpoint fit on a full ramp reads
+       14 LSB of INL.
+     - medium
+     - The mode's range is 10 to 90% of supply. Its INL row uses a ramp inside it
+       judged between the ramp's own end codes (measure.linearity takes a low and
+       a high end code), and runs as its own bench, apart from the locked model
+       rows. The datasheet gives the codes at 0 and 100%.
+     - Row model_order2_inl. tests/test_measure.py (a ramp inside the range with a
+       known answer). The end codes printed by the model_order2 bench.
+   * - O3
+     - The planned fault, a stage 2 that does not delay, keeps the CoI2 gain and
+       moves codes by less than 0.4 LSB, so no row would catch it.
+     - medium
+     - The planted fault swaps the phases of the transfer sampler's two gates
+       (tests/faults/transfer_phase_swap.patch). Cx2 then charges from out1 while
+       its top plate sits on sum2, x2[n+1] = x2[n] - a2 x1[n+1], and the loop runs
+       away (844 LSB of 10 bits in the equations).
+     - Row stage2_step_ratio, which reads -0.124 under the fault at typical. The
+       sweep's swapped case and tests/test_second_order.py (the sign of the step).
+   * - O4
+     - 12 runs of about 147 clocks and 3 of about 531 would add about 233
+       CPU-minutes to CI, and stage 2 sits in every first-order run, parked.
+     - medium
+     - The 10-bit second-order rows run at three inputs at typical and at 90% at
+       the other corners, the 12-bit mode runs on transistors by
+       ``make order2_12bit`` with its codes committed, and the 12-bit rows run on
+       the model. A timed slice with stage 2 present found a first-order clock 1.55
+       times as dear, and the whole-ADC runs were made cheaper until CI fit again
+       (doc/timing.rst, "Stage 2 in every run").
+     - CI wall and CPU time in doc/timing.rst.
+   * - V5
+     - The down-shifter's output overshoots the logic supply. In the slice at
+       typical the decision net swings from -0.34 V to 1.45 V at bit changes
+       against a 1.2 V supply, through the gate-drain capacitance of the vddd
+       inverter driven from the 3.3 V side.
+     - low
+     - bit_b is driven by a 10 um long inverter, so its edge is slow, and 25 fF
+       of MIM on decision holds the net while neither output device conducts.
+       The worst overshoot is now 30 mV (slow_cold) with the decision 4 to 7 ns
+       later.
+     - Row decision_overshoot (at most 100 mV, every corner), printed by the
+       clock generator's bench with decision_max_v and decision_min_v.

@@ -1,23 +1,26 @@
 # Vasil-count
 
-Vasil-count is a 3.3 V first-order incremental delta-sigma ADC IP on IHP SG13G2. It
-digitises one single-ended channel of an AMR angle sensor (sine or cosine) for a
-steering-angle or robot-joint control chip. From a 2.86 MHz clock it gives 8 bits at
-11.0 kS/s or 10 bits at 2.78 kS/s, selected by a pin. The 1-bit DAC switches the
-sampling capacitor between the supply rails, so the code is the input's fraction of
-the supply and the conversion is ratiometric to the bridge supply.
+Vasil-count is a 3.3 V incremental delta-sigma ADC IP on IHP SG13G2. It digitises
+one single-ended channel of an AMR angle sensor (sine or cosine) for a
+steering-angle or robot-joint control chip. From a 2.86 MHz clock its first-order
+loop gives 8 bits at 11.0 kS/s or 10 bits at 2.78 kS/s, and a second-order mode of
+the same modulator gives 10 bits at 21.7 kS/s or 12 bits at 5.5 kS/s, selected by
+two pins. The 1-bit DAC switches the sampling capacitor between the supply rails,
+and the second-order decimator's weights hold no capacitor ratio, so the code is
+the input's fraction of the supply in every mode and the conversion is ratiometric
+to the bridge supply.
 
 ```
-                 +------------------------- modulator, vdda 3.0 to 3.6 V ------------------------+
- sensor --2k--> vin --> sampler --bottom-- Cs --top--> integrator (switches, Ci, reset, OTA) --out--+
-                |          ^                                ^                                    |  |
-                |         dac <------ bit ------------------|-------- comparator <- strobe -------+  |
-                |          ^                                | phases, reset        |                 |
-                |          +------------- clock_generator (non-overlap, level shifters)              |
-                +----------------------------^---------------^-----------|---------------------------+
-                                           clock    integrator_reset  decision
-                                             |               |           v
-                                  adc_logic at 1.2 V: conversion_control, decimator --> code[9:0], code_valid
+                 +------------------------------ modulator, vdda 3.0 to 3.6 V -------------------------------+
+ sensor --2k--> vin --> sampler --bottom-- Cs --top--> integrator 1 --out1--+--> transfer sampler --Cx2-->     |
+                |          ^                                               |    integrator 2 --out2--+        |
+                |         dac <------ bit ---- comparator <-- adder <------+-------------------------+        |
+                |          ^                      ^   (x1 + 2 x2)/3, or x1/3 with out2 parked               |
+                |          +----- clock_generator (phases, level shifters, stage 2's reset) -- bias_mirror  |
+                +-------------------------^---------------^-----------------^-----------|-------------------+
+                                        clock   integrator_reset    stage2_enable    decision
+                                          |               |                 |           v
+               adc_logic at 1.2 V: conversion_control, decimator (count or CoI2 sum) --> code[11:0], code_valid
 ```
 
 ## Results
@@ -72,15 +75,28 @@ adopted after a side-by-side run against the per-finger one (doc/integrator.rst)
 | ibias | in | 10 uA sunk from vdda |
 | clock | in | 2.86 MHz at vddd |
 | reset_n | in | Asynchronous assert, synchronous release |
-| long_conversion | in | 0 for 8 bits (256 clocks), 1 for 10 bits (1024 clocks) |
-| code[9:0] | out | Saturated count, held until the next code |
+| long_conversion | in | The longer conversion of the loop order (below) |
+| second_order | in | 1 for the second-order loop |
+| code[11:0] | out | Saturated code, LSB-aligned, held until the next code |
 | code_valid | out | One-clock pulse at every new code |
 | code_long | out | Length of the conversion that gave code |
+| code_order | out | 1 when the second-order loop gave code |
 
-A conversion resets the integrator for 4 clocks and then counts the comparator's ones
-over 256 or 1024 clocks, so a code comes every 260 or 1028 clocks. The ideal code is
-vin/vdda times 2^N, and the count saturates at 2^N - 1. See doc/datasheet.rst for the
-design and its figures.
+| second_order | long_conversion | Bits | Counted clocks | Rate at 2.86 MHz |
+|---|---|---|---|---|
+| 0 | 0 | 8 | 256 | 11.0 kS/s |
+| 0 | 1 | 10 | 1024 | 2.78 kS/s |
+| 1 | 0 | 10 | 128 | 21.7 kS/s |
+| 1 | 1 | 12 | 512 | 5.5 kS/s |
+
+A conversion resets the integrators for 4 clocks and then runs for M clocks, so a
+code comes every M + 4 clocks. Both pins are taken at the end of each conversion's
+reset phase. The first-order modes count the comparator's ones, and the
+second-order modes sum the running count, which weighs the k-th decision by
+M - 1 - k, and scale the sum to N bits by rounding. The ideal code is vin/vdda
+times 2^N, saturated at 2^N - 1. The second-order modes are specified from 10 to
+90% of supply, and they give code 16 at 0%. See doc/datasheet.rst for the design
+and its figures.
 
 ## Build and test
 
@@ -96,6 +112,9 @@ make          # Python packages, the logic for d_cosim, the layouts, and an 8-bi
 make test     # pytest, then signoff run on each configuration in signoff/, the drawn cells beside the main one
 ```
 
+`make sweep` steps the second-order loop equations over 161 inputs
+(doc/second_order_sweep.txt), `make order2_12bit` runs the 12-bit second-order mode
+on transistors at typical (doc/order2_12bit_codes.txt), and
 `make layout` draws the OTA and the integrator into build/layout and extracts them with
 their parallel fingers merged (layout/extract.py), `make slice` times a
 20-clock slice of the whole-ADC deck, `make reference CORNER=... VIN=...` compares that
