@@ -51,11 +51,12 @@ ORDER2_INPUTS := 0.1 0.5 0.9
 order2_12bit: python rtl layout
 	rm -rf build/order2_12bit
 	mkdir -p build/order2_12bit
+	git describe --always --dirty > build/order2_12bit/commit
 	for vin in $(ORDER2_INPUTS); do \
 	    signoff sim $(MAIN_CONFIG) adc12_order2 --corner typical --at vin_fraction=$$vin \
 	        --out build/order2_12bit/$$vin > build/order2_12bit/$$vin.log 2>&1 & \
 	done; wait
-	$(PYTHON) -m analysis.order2_codes build/order2_12bit --commit "$$(git describe --always --dirty)" \
+	$(PYTHON) -m analysis.order2_codes build/order2_12bit --commit "$$(cat build/order2_12bit/commit)" \
 	    --out doc/order2_12bit_codes.txt
 
 # crossings and the long offset run, outside CI
@@ -102,7 +103,8 @@ reference: python rtl layout
 	signoff sim $(MAIN_CONFIG) adc_reference --corner $(CORNER) --at vin_fraction=$(VIN) \
 	    --out build/reference/$(CORNER)_$(VIN)
 
-# The drawn cells' configurations are light, so they run beside the main one.
+# The drawn cells' configurations are light and finish within minutes, so they run beside
+# the main one, which takes every core.
 test: python rtl layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
@@ -111,7 +113,7 @@ test: python rtl layout
 	    name=$$(basename $$config .toml); \
 	    (signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
 	done; \
-	signoff run -j 7 $(MAIN_CONFIG) || status=1; \
+	signoff run -j 8 $(MAIN_CONFIG) || status=1; \
 	wait; \
 	for config in $(SIDE_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
