@@ -313,18 +313,23 @@ def phase2_parameters(wave, vdd, capacitor_ratio, period=PERIOD):
     late_rise = crossing(time, wave["phase2_late"], half, first + period / 2, rising=True)
     phase2_fall = crossing(time, wave["phase2"], half, late_rise, rising=False)
     reset_state = value_at(time, out, times[0]["release"] - 3e-9)
+    return {**step_parameters(steps, bottom_steps, capacitor_ratio, reset_state),
+            "phase2_time_ns": (phase2_fall - late_rise) * 1e9}
+
+
+def step_parameters(steps, bottom_steps, ratio, reset_state, key=""):
+    """One integrator's parameters from its down and up steps, names prefixed by key."""
     down, up = steps
     return {
-        "kick": 0.5 * (down.kick + up.kick),
-        "slew_down_v_per_us": down.slew_rate * 1e-6,
-        "slew_up_v_per_us": up.slew_rate * 1e-6,
-        "settling_tau_ns": max(down.tau, up.tau) * 1e9,
-        "phase2_time_ns": (phase2_fall - late_rise) * 1e9,
-        "reset_state_mv": reset_state * 1e3,
-        "release_state_mv": down.start * 1e3,
-        "ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
-        "step_gain": float(np.mean([(step.start - step.final) / (capacitor_ratio * bottom)
-                                    for step, bottom in zip(steps, bottom_steps)])),
+        f"{key}kick": 0.5 * (down.kick + up.kick),
+        f"{key}slew_down_v_per_us": down.slew_rate * 1e-6,
+        f"{key}slew_up_v_per_us": up.slew_rate * 1e-6,
+        f"{key}settling_tau_ns": max(down.tau, up.tau) * 1e9,
+        f"{key}reset_state_mv": reset_state * 1e3,
+        f"{key}release_state_mv": down.start * 1e3,
+        f"{key}ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
+        f"{key}step_gain": float(np.mean([(step.start - step.final) / (ratio * bottom)
+                                          for step, bottom in zip(steps, bottom_steps)])),
     }
 
 
@@ -346,18 +351,7 @@ def stage2_phase2_parameters(wave, vdd, stage2_ratio, period=PERIOD):
                                    min_distance=0.02, slew="peak"))
         bottom_steps.append(bottom_step)
     reset_state = value_at(time, out, times[0]["release"] - 3e-9)
-    down, up = steps
-    return {
-        "stage2_kick": 0.5 * (down.kick + up.kick),
-        "stage2_slew_down_v_per_us": down.slew_rate * 1e-6,
-        "stage2_slew_up_v_per_us": up.slew_rate * 1e-6,
-        "stage2_settling_tau_ns": max(down.tau, up.tau) * 1e9,
-        "stage2_reset_state_mv": reset_state * 1e3,
-        "stage2_release_state_mv": down.start * 1e3,
-        "stage2_ota_offset_mv": 0.5 * (down.sum_offset + up.sum_offset) * 1e3,
-        "stage2_step_gain": float(np.mean([(step.start - step.final) / (stage2_ratio * bottom)
-                                           for step, bottom in zip(steps, bottom_steps)])),
-    }
+    return step_parameters(steps, bottom_steps, stage2_ratio, reset_state, key="stage2_")
 
 
 def stage2_parameters(folder, vdd, vdd_logic):
@@ -427,27 +421,14 @@ def write_parameters(path, parameters):
 # Model runs
 
 def model_defines(parameters, vdd, temperature, seed):
-    """iverilog -D values for tb/model_tb.sv from the block parameters.
-
-    The measured step gain holds the finite-gain error that the model adds by
-    itself, so that share is taken out."""
-    gain = 10 ** (parameters["ota_gain_db"] / 20)
-    ratio = parameters["capacitor_ratio"]
+    """iverilog -D values for tb/model_tb.sv from the block parameters."""
     return {
         "VDDA": vdd,
         "TEMPERATURE": temperature,
         "SAMPLING_CAPACITANCE": parameters["sampling_capacitance_pf"] * 1e-12,
-        "CAPACITOR_RATIO": ratio,
-        "STEP_GAIN": parameters["step_gain"] * (1 + (1 + ratio) / gain),
-        "OTA_GAIN": gain,
-        "OTA_OFFSET": parameters["ota_offset_mv"] * 1e-3,
-        "KICK": parameters["kick"],
-        "SLEW_UP": parameters["slew_up_v_per_us"] * 1e6,
-        "SLEW_DOWN": parameters["slew_down_v_per_us"] * 1e6,
-        "SETTLING_TAU": parameters["settling_tau_ns"] * 1e-9,
+        "CAPACITOR_RATIO": parameters["capacitor_ratio"],
+        **stage_defines(parameters, parameters["capacitor_ratio"], "", ""),
         "PHASE2_TIME": parameters["phase2_time_ns"] * 1e-9,
-        "RESET_STATE": parameters["reset_state_mv"] * 1e-3,
-        "RELEASE_STATE": parameters["release_state_mv"] * 1e-3,
         "COMPARATOR_OFFSET": parameters["comparator_offset_mv"] * 1e-3,
         "DECISION_DELAY_NS": parameters["comparator_delay_ns"],
         "SENSOR_SIGMA": sensor_sigma(capacitance=parameters["sampling_capacitance_pf"] * 1e-12),
@@ -456,22 +437,28 @@ def model_defines(parameters, vdd, temperature, seed):
     } | (stage2_defines(parameters) if "stage2_ratio" in parameters else {})
 
 
-def stage2_defines(parameters):
-    """Stage 2's and the adder's -D values, the finite-gain share of the step taken out
-    as for stage 1."""
-    gain = 10 ** (parameters["stage2_ota_gain_db"] / 20)
-    ratio = parameters["stage2_ratio"]
+def stage_defines(parameters, ratio, key, define):
+    """One integrator's -D values. The measured step gain holds the finite-gain error
+    that the model adds by itself, so that share is taken out."""
+    gain = 10 ** (parameters[f"{key}ota_gain_db"] / 20)
     return {
-        "STAGE2_RATIO": ratio,
-        "STAGE2_STEP_GAIN": parameters["stage2_step_gain"] * (1 + (1 + ratio) / gain),
-        "STAGE2_OTA_GAIN": gain,
-        "STAGE2_OTA_OFFSET": parameters["stage2_ota_offset_mv"] * 1e-3,
-        "STAGE2_KICK": parameters["stage2_kick"],
-        "STAGE2_SLEW_UP": parameters["stage2_slew_up_v_per_us"] * 1e6,
-        "STAGE2_SLEW_DOWN": parameters["stage2_slew_down_v_per_us"] * 1e6,
-        "STAGE2_SETTLING_TAU": parameters["stage2_settling_tau_ns"] * 1e-9,
-        "STAGE2_RESET_STATE": parameters["stage2_reset_state_mv"] * 1e-3,
-        "STAGE2_RELEASE_STATE": parameters["stage2_release_state_mv"] * 1e-3,
+        f"{define}STEP_GAIN": parameters[f"{key}step_gain"] * (1 + (1 + ratio) / gain),
+        f"{define}OTA_GAIN": gain,
+        f"{define}OTA_OFFSET": parameters[f"{key}ota_offset_mv"] * 1e-3,
+        f"{define}KICK": parameters[f"{key}kick"],
+        f"{define}SLEW_UP": parameters[f"{key}slew_up_v_per_us"] * 1e6,
+        f"{define}SLEW_DOWN": parameters[f"{key}slew_down_v_per_us"] * 1e6,
+        f"{define}SETTLING_TAU": parameters[f"{key}settling_tau_ns"] * 1e-9,
+        f"{define}RESET_STATE": parameters[f"{key}reset_state_mv"] * 1e-3,
+        f"{define}RELEASE_STATE": parameters[f"{key}release_state_mv"] * 1e-3,
+    }
+
+
+def stage2_defines(parameters):
+    """Stage 2's and the adder's -D values."""
+    return {
+        "STAGE2_RATIO": parameters["stage2_ratio"],
+        **stage_defines(parameters, parameters["stage2_ratio"], "stage2_", "STAGE2_"),
         "ADDER_OUT1_WEIGHT": parameters["adder_out1_weight"],
         "ADDER_OUT2_WEIGHT": parameters["adder_out2_weight"],
     }

@@ -387,7 +387,7 @@ read the exponential's mean speed as a slew rate and make the model slew a step
 that does not. The steepest travel of a linear step is its distance over τ2, so the
 model's linear span SR2 τ2 then covers the whole step.
 
-.. list-table:: Stage 2's parameters, from ``signoff sim signoff/vasil_count.toml model_order2 --corner CORNER`` on the working tree of 2026-12-25, extracted OTA and integrator
+.. list-table:: Stage 2's parameters, from ``signoff sim signoff/vasil_count.toml model_order2 --corner CORNER`` on commit 70036a0, extracted OTA and integrator
    :header-rows: 1
 
    * - Parameter
@@ -406,28 +406,27 @@ model's linear span SR2 τ2 then covers the whole step.
      - 0.988
      - 0.993
    * - k2
-     - 0.110
-     - 0.117
+     - 0.106
+     - 0.115
    * - SR2 down, up
-     - 2.99, 3.54 V/us
-     - 3.97, 5.19 V/us
+     - 2.95, 3.40 V/us
+     - 3.94, 5.10 V/us
    * - τ2
-     - 34.9 ns
-     - 22.9 ns
+     - 35.4 ns
+     - 23.2 ns
    * - V_os2
      - 0.17 mV
      - 0.18 mV
    * - reset state, release state
-     - 0.15 mV, 0.55 mV
-     - 0.19 mV, 0.59 mV
-   * - CPU time of the stage 2 bench
-     - 33 s
-     - 29 s
+     - 0.16 mV, 0.51 mV
+     - 0.19 mV, 0.56 mV
 
-Note that these runs used stand-ins of circuits/transfer_sampler.sp and
-circuits/adder.sp with the planned units (one unit for Cx2, C and 2C with 15 fF on
-the sum node), and every figure of this section must be taken again on the real
-cells.
+The stage 2 bench takes about 34 CPU seconds at either corner. Its out2 carries
+the integrator cell's own load and not the adder's 2C plate, which joins out2 at
+the start of each phase 2. With that plate in the bench its charge overlapped the
+step and the step gain read 1.073, where benches/stage2_step.sp reads 0.993 with the
+adder in place (Design notes). The model's stage 2 therefore settles against a
+slightly lighter load than the circuit's.
 
 Records and figures
 ~~~~~~~~~~~~~~~~~~~
@@ -461,22 +460,26 @@ along the ramp. This is enough against the row's 1 LSB, and a ramp of 8 a code
 would not fit the bench's time. The DNL of the same histogram has a floor of
 about twice that, 0.47 LSB, so it is printed only.
 
-.. list-table:: Second-order figures at slow_hot, from ``signoff sim signoff/vasil_count.toml model_order2 --corner slow_hot --out build/sim/order2_b`` on the working tree of 2026-12-25
+.. list-table:: Second-order figures, from ``signoff sim signoff/vasil_count.toml model_order2 --corner CORNER`` on commit 70036a0
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - order2_inl_lsb (row model_order2_inl, at most 1 LSB)
-     - 0.344 LSB (code 2753)
-   * - order2_dnl_lsb (histogram, 4.2 a code)
-     - 0.289 LSB (code 432)
+     - slow_hot
+     - typical
+   * - order2_inl_lsb (row model_order2_inl at slow_hot, at most 1 LSB)
+     - 0.324 LSB (code 1033)
+     - 0.211 LSB (code 2910)
    * - ramp end codes
      - 410, 3686
+     - 410, 3686
    * - order2_sndr_db
+     - 71.4 dB
      - 71.5 dB
    * - 10-bit codes at 0 and 100%
      - 16, 1023
+     - 16, 1023
    * - 12-bit codes at 0 and 100%
+     - 16, 4095
      - 16, 4095
 
 At 0% the first decision after reset is 1, because the reset state lies above the
@@ -487,10 +490,11 @@ decision is 1, S is its full M (M - 1)/2, and the code saturates at full code.
 
 .. image:: spectrum12_order2.png
 
-Both plots come from that run, by ``python3 -m analysis.plots --model2
-build/sim/order2_b/spec/model_order2/slow_hot``. The bench took 5.7 CPU-minutes
-at slow_hot on a shared machine, 86 s of it in the five block simulations (33 s in
-stage 2's), 233 s in the ramp and 21 s in the sine.
+Both plots come from the slow_hot run, by ``python3 -m analysis.plots --model2
+build/sim/model_order2_slow_hot/spec/model_order2/slow_hot``. The bench took
+6.4 CPU-minutes at slow_hot on a shared machine (383 s for the whole command on
+commit 89c2097, whose stage 2 bench still held the adder), most of it in the
+12-bit ramp.
 
 For the transistors against the model in the second order, the adc command takes
 block_parameters(folder, vdd, vdd_logic, order=2), then dc_conversion(folder,

@@ -373,6 +373,98 @@ through. Whether a run stalls depends on its step history,
 which any change to the circuits, the layout or the deck moves, so one clean CI does
 not show that the stall is gone.
 
+Stage 2 in every run
+--------------------
+
+The second-order mode puts stage 2 (the second integrator, the transfer sampler,
+the adder and the bias mirror) and the clock generator's mode shifter into every
+whole-ADC run, where in the first-order modes it sits parked. The modulator went
+from about 150 to 227 MOS, and the matrix from 1039 to 1607 equations.
+
+The typical slice was timed as a whole ngspice process, each deck from a copy of
+its ``signoff sim ... adc_slice`` run folder, against the deck of commit 45c6d42
+(no stage 2), in turn, three runs each after a warm-up, with other jobs of ours
+on the machine. Both decks ran the same 36.25 clocks (8 clocks of reset_n).
+
+.. list-table:: Whole-process CPU seconds of the typical slice at 50%, median of three, each deck paired with that of commit 45c6d42 (no stage 2)
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+     - 45c6d42 in the same pairing
+     - Median of the pairwise ratios (range)
+     - Accepted, rejected timepoints
+     - Newton iterations
+   * - Stage 2 parked, first cut (working tree of commit 9fa0785)
+     - 59.1
+     - 37.7
+     - 1.55 (1.28 to 1.78)
+     - 10,284, 2,661
+     - 50,447
+   * - Second-order slice, first cut
+     - 64.0
+     - 36.6
+     - 1.51 (1.48 to 1.75)
+     - 10,215, 2,622
+     - 50,107
+   * - Stage 2 parked, as landed (commit 42a9d85)
+     - 63.4
+     - 44.4
+     - 1.29 (1.28 to 1.46)
+     - 10,297, 2,717
+     - 50,514
+   * - Second-order slice, as landed
+     - 58.3
+     - 46.2
+     - 1.34 (1.07 to 1.71)
+     - 10,231, 2,684
+     - 49,983
+
+The deck of commit 45c6d42 took 10,181 accepted and 2,882 rejected timepoints and
+50,966 iterations. Its own CPU time moved from 36.6 to 46.2 s between the pairings,
+which is the load of the machine, so only the ratios compare.
+
+The timepoints and iterations hardly moved, and ngspice's accounting put 55.8 of
+the first cut's 66.2 s of analysis into loading the devices (34.1 of 39.7 s without
+stage 2). A clock therefore costs in proportion to the devices, and the whole-ADC
+rows, which are most of CI, would have taken about 1.55 times as long. The runs
+were made cheaper where nothing is judged:
+
+- KLU for the matrix (``.option klu`` in benches/adc.sp). On the first-cut slice it
+  took exactly the same timepoints and iterations and cut the factor and solve
+  time from 7.6 to 5.9 s, 2.7% of the run.
+- The logic's bridges drive the modulator's integrator_reset and stage2_enable
+  directly and read decision without a buffer, which took 12 standard-cell MOS out
+  of every run. The clock keeps its sg13g2_buf_1, which shapes the edge that the
+  modulator sees.
+- The mode up-shifter feeds order and order_b straight from its cross-coupled pair
+  (4 MOS), and the switches whose charge cannot reach a summing node are NMOS
+  alone (4 MOS, design notes).
+- reset_n is held for 3 clocks in place of 8, which takes 5 clocks off every run.
+- The model's block benches stretch phase 2 to 1 us in place of 2 us with a 1 ns
+  step in place of 0.5 ns. On the same netlist at typical every parameter stayed
+  within 0.2% (τ 12.73 against 12.75 ns) and the block simulations took 49.8
+  against 56.7 CPU s.
+- The two scale-end runs, which no model row reads, run without the model.
+
+Two more were tried and dropped. An 8 ns maximum step took 11% fewer accepted
+timepoints but only 2.4% fewer iterations, and it brings back the stalls that the
+4 ns step cured. The sensor's noise step moved onto the clock edge took 1.6% more
+iterations (design notes).
+
+One adc8 run at typical and 50% (whole command with its block simulations and
+model, under ``time``) took 349 s on commit 45c6d42 and 522 s on the first cut,
+run side by side, and 460 s after the first cuts (commit 0c7c1e8, another
+machine load). A second-order 10-bit run at typical with its model took 344 to 361 s
+(commit 0c7c1e8, four at once), and one at a corner without the model about
+250 s.
+
+The bench time-outs follow from the slice at three reruns' worth: a first-order
+clock costs at most about 1.6 CPU s and a second-order one about 1.7, so adc10
+keeps 100 minutes (1042 clocks), adc8 and adc8_ends 40 (266), adc10_order2 and
+its corner bench 20 (143 with the model's blocks), adc12_order2 60 (527), the
+slices 10 and model_order2 15 (6.4 measured).
+
 CPU budget of CI
 ----------------
 

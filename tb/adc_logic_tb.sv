@@ -196,35 +196,14 @@ module adc_logic_tb;
     // Waits for the next code and checks its value, length and spacing.
     task automatic expect_code(input int expected, input bit long_expected,
                                input int spacing, input string name);
-        int waited = 0;
-        while (!code_valid && waited < 1100) begin
-            @(posedge clock);
-            #1;
-            waited++;
-        end
-        if (!code_valid) begin
-            check(0, {name, ": no code_valid"});
-            return;
-        end
-        pulses++;
-        check(code == expected,
-              $sformatf("%s: code %0d, expected %0d", name, code, expected));
-        check(code_long == long_expected,
-              $sformatf("%s: code_long %0b, expected %0b", name, code_long, long_expected));
-        check_record(1'b0, long_expected, name);
-        if (spacing > 0)
-            check(clocks - last_pulse_clock == spacing,
-                  $sformatf("%s: %0d clocks since the last code, expected %0d",
-                            name, clocks - last_pulse_clock, spacing));
-        last_pulse_clock = clocks;
-        @(posedge clock);
-        #1;
-        check(!code_valid, {name, ": code_valid longer than one clock"});
+        expect_conversion(1'b0, long_expected, spacing, name, expected);
     endtask
 
-    // Waits for the next code and checks it against the record in the expected mode.
+    // Waits for the next code and checks it against the record in the expected mode,
+    // and against an expected code unless that is negative.
     task automatic expect_conversion(input bit order, input bit long_expected,
-                                     input int spacing, input string name);
+                                     input int spacing, input string name,
+                                     input int expected);
         int waited = 0;
         while (!code_valid && waited < 1100) begin
             @(posedge clock);
@@ -236,6 +215,9 @@ module adc_logic_tb;
             return;
         end
         pulses++;
+        if (expected >= 0)
+            check(code == expected,
+                  $sformatf("%s: code %0d, expected %0d", name, code, expected));
         check_record(order, long_expected, name);
         check(code_long == long_expected,
               $sformatf("%s: code_long %0b, expected %0b", name, code_long, long_expected));
@@ -265,7 +247,7 @@ module adc_logic_tb;
         for (int index = 0; index < conversions; index++)
             expect_conversion(order, long_expected,
                               conversion_clocks(order, long_expected) + (index == 0 ? 2 : 0),
-                              $sformatf("%s, conversion %0d", name, index));
+                              $sformatf("%s, conversion %0d", name, index), -1);
     endtask
 
     // Counts code_valid pulses over a number of clocks.
@@ -432,53 +414,53 @@ module adc_logic_tb;
         run_mode(1'b1, 1'b0, MODEL, 0.37, 1, "mode change, start");
         repeat (60) @(negedge clock);
         second_order = 1'b0;
-        expect_conversion(1'b1, 1'b0, 132, "second_order falls mid-conversion, under way");
+        expect_conversion(1'b1, 1'b0, 132, "second_order falls mid-conversion, under way", -1);
         repeat (100) @(negedge clock);
         second_order = 1'b1;
         long_conversion = 1'b1;
-        expect_conversion(1'b0, 1'b0, 260, "both pins change mid-conversion, under way");
-        expect_conversion(1'b1, 1'b1, 516, "both pins change mid-conversion, next");
+        expect_conversion(1'b0, 1'b0, 260, "both pins change mid-conversion, under way", -1);
+        expect_conversion(1'b1, 1'b1, 516, "both pins change mid-conversion, next", -1);
         repeat (300) @(negedge clock);
         second_order = 1'b0;
-        expect_conversion(1'b1, 1'b1, 516, "second_order falls in a 12-bit conversion, under way");
+        expect_conversion(1'b1, 1'b1, 516, "second_order falls in a 12-bit conversion, under way", -1);
         repeat (700) @(negedge clock);
         second_order = 1'b1;
         long_conversion = 1'b0;
-        expect_conversion(1'b0, 1'b1, 1028, "both pins change in a long conversion, under way");
-        expect_conversion(1'b1, 1'b0, 132, "both pins change in a long conversion, next");
+        expect_conversion(1'b0, 1'b1, 1028, "both pins change in a long conversion, under way", -1);
+        expect_conversion(1'b1, 1'b0, 132, "both pins change in a long conversion, next", -1);
 
         // mode changes in the reset phase
         // Two synchroniser clocks before the end of the reset phase is the last chance.
         // Each expect_conversion returns in the second clock of the next reset phase.
         @(negedge clock);
         second_order = 1'b0;
-        expect_conversion(1'b0, 1'b0, 260, "second_order falls in reset clock 1, taken");
+        expect_conversion(1'b0, 1'b0, 260, "second_order falls in reset clock 1, taken", -1);
         @(negedge clock);
         @(negedge clock);
         second_order = 1'b1;
-        expect_conversion(1'b0, 1'b0, 260, "second_order rises in reset clock 2, kept");
-        expect_conversion(1'b1, 1'b0, 132, "second_order rises in reset clock 2, next");
+        expect_conversion(1'b0, 1'b0, 260, "second_order rises in reset clock 2, kept", -1);
+        expect_conversion(1'b1, 1'b0, 132, "second_order rises in reset clock 2, next", -1);
         @(negedge clock);
         long_conversion = 1'b1;
-        expect_conversion(1'b1, 1'b1, 516, "long_conversion rises in reset clock 1, taken");
+        expect_conversion(1'b1, 1'b1, 516, "long_conversion rises in reset clock 1, taken", -1);
         @(negedge clock);
         @(negedge clock);
         second_order = 1'b0;
         long_conversion = 1'b0;
-        expect_conversion(1'b1, 1'b1, 516, "both pins fall in reset clock 2, kept");
-        expect_conversion(1'b0, 1'b0, 260, "both pins fall in reset clock 2, next");
+        expect_conversion(1'b1, 1'b1, 516, "both pins fall in reset clock 2, kept", -1);
+        expect_conversion(1'b0, 1'b0, 260, "both pins fall in reset clock 2, next", -1);
 
         // reset in the middle of a second-order conversion
         run_mode(1'b1, 1'b1, MODEL, 0.77, 1, "second order reset");
         repeat (200) @(negedge clock);
         apply_reset(3);
-        expect_conversion(1'b1, 1'b1, 518, "second order after a reset mid-conversion");
+        expect_conversion(1'b1, 1'b1, 518, "second order after a reset mid-conversion", -1);
 
         // stage2_enable across a reset phase
         // It keeps the last conversion's mode until the reset phase ends.
         repeat (10) @(negedge clock);
         second_order = 1'b0;
-        expect_conversion(1'b1, 1'b1, 516, "stage2_enable, last second-order conversion");
+        expect_conversion(1'b1, 1'b1, 516, "stage2_enable, last second-order conversion", -1);
         check(stage2_enable === 1'b1 && integrator_reset === 1'b1,
               $sformatf("stage2_enable %b and integrator_reset %b in the reset phase after a second-order conversion",
                         stage2_enable, integrator_reset));

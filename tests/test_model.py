@@ -68,14 +68,18 @@ def test_step_response_refuses_an_unsettled_or_short_record():
         model.step_response(time, out, sum_node, EDGE, END, 0.0)
 
 
-def test_stimulus_times_rise():
-    text = model.stimulus(3.0, 1.08)
+def assert_pwl_times_rise(text):
     for line in text.splitlines():
         if "pwl(" not in line:
             continue
         values = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
         times = values[0::2]
         assert all(later > earlier for earlier, later in zip(times, times[1:])), line
+
+
+def test_stimulus_times_rise():
+    text = model.stimulus(3.0, 1.08)
+    assert_pwl_times_rise(text)
     assert "stop_time=" in text
 
 
@@ -530,12 +534,7 @@ def test_run_model_refuses_a_mode_that_does_not_exist(tmp_path):
 
 def test_stage2_stimulus_times_rise():
     text = model.stage2_stimulus(3.0, 1.08)
-    for line in text.splitlines():
-        if "pwl(" not in line:
-            continue
-        values = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
-        times = values[0::2]
-        assert all(later > earlier for earlier, later in zip(times, times[1:])), line
+    assert_pwl_times_rise(text)
     levels = re.search(r"v_out1 .*pwl\((.*)\)", text).group(1).split()[1::2]
     assert sorted({float(level) for level in levels}) == [-0.75, 0.0, 0.75]
 
