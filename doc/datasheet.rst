@@ -232,7 +232,7 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - modulator_power
      - at most 0.7 mW
-     - 0.350 mW
+     - 0.353 mW
      - typical, 50%
      - extraction
      - CI
@@ -268,7 +268,7 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - model_sndr (stretch)
      - at least 54 dB
-     - 58.8 dB
+     - 58.7 dB
      - slow_hot
      - model
      - CI
@@ -298,19 +298,19 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - logic_setup_slack
      - at least 0 ns
-     - 9.23 ns
+     - 9.09 ns
      - slow, 5% derate
      - OpenROAD
      - CI
    * - logic_hold_slack
      - at least 0 ns
-     - 0.109 ns
+     - 0.111 ns
      - fast, 5% derate
      - OpenROAD
      - CI
    * - logic_power (stretch)
      - reported
-     - 10.1 uW
+     - 34 uW
      - typical, 1.2 V
      - OpenROAD
      - CI
@@ -322,7 +322,7 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
    * - model_residue_agreement
      - at most 0.25 LSB
-     - 0.015 LSB
+     - 0.028 LSB
      - fast_cold, 90%
      - model against extraction
      - CI
@@ -423,25 +423,22 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - schematic
      - CI
 
-CI is the `signoff run` of `.ci/run` on a clean clone of commit ffcf71c, which
-ended SIGNOFF PASS for every configuration in 25 min 18 s on 8 cores. The model rows
-are from the model bench that it ran at slow_hot, and the plots below come from
-``make plots`` on commit 3b6d854 (the plots run), which has the same model, circuits
-and layouts and gave the same model figures.
+CI is the `signoff run` of `.ci/run` on a clean clone of commit 57632a9, which
+ended SIGNOFF PASS for every configuration in 42 min 0 s on 8 cores. Every
+whole-ADC run holds stage 2, parked in the first-order modes. The model rows are
+from the model bench that it ran at slow_hot, and the plots below come from
+``make plots`` on the same commit (the plots run).
 
-model_agreement was 0 LSB in all 14 adc8 runs of that CI: the model gave codes 26,
-128 and 230 at every corner like the transistors, and 1 and 255 at 0% and 100%
-(the scale ends, below). The residue-resolved values agree far more closely than
-the row asks. At typical the transistors gave 25.620, 128.018 and 230.407 LSB and
-the model 0.003 to 0.007 LSB less, and the worst difference over the four corners
-was 0.015 LSB (fast_cold, 90%). The row catches a model that is a clock off, has a
+model_agreement was 0 LSB in all 12 adc8 runs of that CI: the model gave codes 26,
+128 and 230 at every corner like the transistors. The residue-resolved values
+agree far more closely than the row asks. At typical the transistors gave 25.623,
+128.017 and 230.412 LSB and the model 0.006 to 0.012 LSB less, and the worst
+difference over the four corners was 0.028 LSB (fast_cold, 90%). The row catches a model that is a clock off, has a
 wrong capacitor ratio or loses a step, not a small parameter error, because the
 transistors themselves sit within about 0.03 LSB of the ideal loop there. At 100%
-the model counts 256 ones, which load as code 255, and the transistors count 255
-with the integrator a step up. Each side is resolved from its count before
-saturation, which the testbenches print beside the code, so the run gives 256.008
-for the model and 255.995 for the transistors, 0.0125 LSB apart, and prints
-model_code_saturated = 1. No row reads that input.
+of supply a count of 256 ones loads as code 255, so each side is resolved from its
+count before saturation, which the testbenches print beside the code. The
+scale-end runs no longer run the model, because no model row reads them.
 
 The 8-bit codes were 26, 128 and 230 at every corner (ideal 25.6, 128 and 230.4),
 and the 10-bit codes at typical were 103, 512 and 921 (ideal 102.4, 512 and 921.6),
@@ -452,44 +449,44 @@ phase margin from 72.8 to 72.0 degrees (fast_cold, reset), and no code moved.
 Ends of the range
 ~~~~~~~~~~~~~~~~~
 
-At typical an input at 0% of supply gives code 1 and one at 100% gives code 255
+At typical an input at 0% of supply gives code 0 and one at 100% gives code 255
 (adc8_scale_ends in the same run). Reset leaves the integrator output on the
-comparator's threshold, so the OTA and comparator offsets decide the first
-decision. At 0% a first decision of 1 is counted once and every later decision is
-0, which gives code 1 rather than 0. At 100% every decision after the first is 1,
-and the count saturates at 255 for an ideal 256. Both are 1 LSB from ideal.
+comparator's threshold, so the offsets of the OTA, the comparator and the adder
+decide the first decision. In the CI of commit ffcf71c, before the adder, the
+first decision was 1 and the codes were 1 and 255. Either way the ends are within
+1 LSB of ideal, and at 100% the count saturates at 255 for an ideal 256.
 
-The model carries the same cause. Its block simulations put the output 0.07 to
-0.16 mV above vcm at the end of reset over the four corners (the block
-simulations of the CI's adc8 runs), above the nominal comparator's
-threshold, so its first decision is 1 as well. At typical it gave codes 1 and 255
-at 0% and 100%, the same as the transistors (CI). For the same reason code 0
-never occurs in the model's ramps, so code 1 holds the bottom over-range in the
-INL and DNL histograms.
+The model's block simulations put the output 0.10 to 0.16 mV above vcm at the end
+of reset, above the nominal comparator's threshold, so its first decision is 1.
+For that reason code 0 never occurs in the model's ramps, and code 1 holds the
+bottom over-range in the INL and DNL histograms.
 
 Reruns
 ~~~~~~
 
-No whole-ADC run of that CI stalled, so none was rerun (timestep_retries 0 in all
-17). A stall can still happen while the comparator regenerates, and the ADC command
-then reruns the run with a 3 ns and then a 1 ns maximum step (Limits of this
-release, below).
+Two of the 26 whole-ADC runs of that CI stalled while the comparator regenerated
+and passed on their 3 ns rerun: adc10 at 50% (at 135.3 us of 365 us, so the rerun
+cost 37 minutes of wall time in all) and adc8_ends at 0%. The ADC command reruns a
+stalled run with a 3 ns and then a 1 ns maximum step (Limits of this release,
+below).
 
 Linearity and spectrum
 ----------------------
 
 These come from the model with block parameters of slow_hot, where the OTA is
-slowest, from ``make plots`` on commit 3b6d854 (the plots run). doc/model.rst gives
+slowest, from ``make plots`` on commit 57632a9 (the plots run). doc/model.rst gives
 its equations and the source of every parameter. At slow_hot the blocks gave an OTA
 gain of 64.9 dB at the ends of the output swing (75.7 dB at mid-rail), a step gain
-of 0.993, a slew rate of 13.7 V/us, a settling time constant of 18.3 ns and a
-comparator offset of -0.04 mV.
+of 0.993, a slew rate of 12.6 V/us, a settling time constant of 19.5 ns and a
+comparator offset of -0.04 mV. Stage 2's sampler and the adder now load out1, so
+the slew is a little slower and τ a little longer than without them (13.7 V/us and
+18.3 ns).
 
 .. image:: transfer_inl8.png
 
 The 8-bit transfer on a ramp from -1% to 101% of supply, 16 conversions a code,
 and the endpoint-fit INL from the code density. The worst INL is 0.056 LSB at
-code 34. The sawtooth is the record's own resolution: the ramp gives 16.07
+code 51. The sawtooth is the record's own resolution: the ramp gives 16.07
 conversions a code, so most codes count 16 and every sixteenth or so 17, and one
 count is 1/16 LSB. The finite gain is only a leak of about a/A a clock, whose error
 is linear in the input and leaves the endpoint fit, and every step settles to well
@@ -498,22 +495,23 @@ under a millivolt, so nothing in the model bends the transfer.
 .. image:: dnl10.png
 
 The 10-bit DNL from every code transition, each found by bisection of a DC input
-in a noiseless model run to 1/256 LSB. The worst is 0.025 LSB at code 341, well
+in a noiseless model run to 1/256 LSB. The worst is 0.025 LSB at code 682, well
 above the resolution, against 0.126 LSB when the DNL came from 8 conversions a code,
 which was the floor of that method.
 
 .. image:: spectrum10.png
 
 The -3 dBFS, 200 Hz sine in 10-bit mode, 1024 codes at 2782 S/s with the sensor
-noise and kT/C noise, windowed with a 4-term Blackman-Harris. The SNDR is 58.8 dB,
+noise and kT/C noise, windowed with a 4-term Blackman-Harris. The SNDR is 58.7 dB,
 against 59.0 dB for an ideal 10-bit quantiser at -3 dBFS.
 
 The planted fault of the tail units (a quarter of the tail and slew current, in
-the schematic and the layout alike) slows the slew at slow_hot from 13.7 to 3.5
-V/us and stretches τ from 18 to 46 ns. Phase 2 then ends with the output still
-slewing, and the model's INL becomes 5.76 LSB (SNDR 35.2 dB), so model_inl fails.
-The INL is from the fault check of the CI, and the SNDR from signoff sim of the
-model at slow_hot on a patched copy.
+the schematic and the layout alike) slowed the slew at slow_hot from 13.7 to 3.5
+V/us and stretched τ from 18 to 46 ns before stage 2 was added (commit ffcf71c).
+Phase 2 then ends with the output still slewing, and the model's INL becomes 5.94
+LSB in the fault check of the CI of commit 57632a9, so model_inl fails. Before
+stage 2 it read 5.76 LSB, with an SNDR of 35.2 dB from signoff sim of the model at
+slow_hot on a patched copy.
 
 Loop gain
 ---------
@@ -608,26 +606,28 @@ late) on every path. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V,
    * - Figure
      - Value
    * - Cells
-     - 251, in a 92.16 x 90.72 um core at 49% utilisation
+     - 779 (10,534 um2), in a 150.24 x 151.2 um core at 46% utilisation
    * - Violations after detailed routing
      - 0
    * - Worst setup slack, slow and fast
-     - 9.23 and 9.69 ns
+     - 9.09 and 9.63 ns
    * - Worst hold slack, slow and fast
-     - 0.335 and 0.109 ns
+     - 0.334 and 0.111 ns
    * - Power at typical, 1.2 V
-     - 10.1 uW
+     - 34 uW
 
-The worst setup slack belongs to the 10 ns bound on the wire from reset_n, which
-ends on a two-flop synchroniser. The worst clocked setup path, decision into the
-falling-edge capture register, has 134 ns of slack. The worst hold slack is
-code_valid to its output at the fast corner. The power uses the flow's default
+The flow prints the worst slack of each corner, not its path. In the flow of
+commit ffcf71c the worst setup slack belonged to the 10 ns bound on the wire from
+reset_n, which ends on a two-flop synchroniser, and second_order now has the same
+bound as reset_n and long_conversion. The logic grew to the second-order
+decimator's 17-bit sum and its scaling adders, so the core went from 92.16 x 90.72
+um to 150.24 x 151.2 um, and the power from 10.1 to 34 uW with the flow's default
 switching activity.
 
 Power
 -----
 
-.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit ffcf71c
+.. list-table:: Modulator at 3.3 V, typical corner, CI run of commit 57632a9
    :header-rows: 1
 
    * - Block
@@ -635,26 +635,34 @@ Power
      - Source
    * - OTA with its bias branches
      - 83.6 uA
-     - ota_ac operating point, extracted
+     - ota_ac operating point, extracted (CI of commit ffcf71c, the OTA is unchanged)
    * - bias input
      - 10 uA
      - ibias
    * - clock generator and level shifters
-     - 6.0 uA (0.05 uA of it from vddd)
+     - 6.2 uA (0.10 uA of it from vddd)
      - clock_generator bench, schematic
    * - comparator
      - 5.1 uA
      - comparator bench, schematic
+   * - second OTA and the bias mirror, second-order modes only
+     - 22.7 and 3.9 uA (1 pA and 1 pA in the first-order modes)
+     - integrator2_loop bench
    * - sampler and DAC charge, and the rest
-     - about 1.3 uA
+     - about 2 uA
      - the difference
-   * - whole modulator, vdda
-     - 96.0 uA
-     - adc8 at 50%, extraction
+   * - whole modulator, vdda, first-order
+     - 96.8 uA
+     - adc8 at 50%
+   * - whole modulator, vdda, second-order
+     - 122.1 uA
+     - adc10_order2 at 50%
 
-The whole modulator takes 0.350 mW with the bias counted at vdda (adc8 at 50%,
-OTA and integrator extracted), and the logic takes 10.1 uW at 1.2 V from the flow,
-both in the same CI run.
+The whole modulator takes 0.353 mW in the first-order modes and 0.436 mW in the
+second-order modes with the bias counted at vdda (adc8 and adc10_order2 at 50%),
+against the specification's 0.7 mW, and the logic takes 34 uW at 1.2 V from the
+flow, all in the same CI run. At fast_cold and 3.6 V the second-order mode takes
+0.497 mW (adc10_order2_corner at 90%).
 
 Second-order mode
 -----------------
@@ -705,12 +713,39 @@ Codes at the ends of the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first decision after reset weighs M - 1 in S, which is 16 LSB in both
-second-order modes, and reset leaves the loop just above the comparator's
-threshold. An input at 0% therefore gives code 16, not 0, and one at 100%
-saturates at 1023 or 4095. Inputs below about 0.4% of supply all give 16. The
-equations (``make sweep``) and the model at typical and slow_hot give 16 and 1023
-in the 10-bit mode and 16 and 4095 in the 12-bit mode. The linearity of this mode
-is therefore specified on ramps inside 10 to 90%.
+second-order modes, and it is decided on the state that reset leaves, within a
+millivolt of the comparator's threshold. Inside the range the loop makes up for
+either first decision, but at the ends of the supply it cannot.
+
+.. list-table:: Codes at 0 and 100% of supply in the 10-bit second-order mode
+   :header-rows: 1
+
+   * - Source
+     - First decision
+     - 0%
+     - 100%
+   * - Transistors, typical (``signoff sim signoff/vasil_count.toml adc10_order2_corner --corner typical --at vin_fraction=0.0`` and ``1.0``, commit 70036a0)
+     - 0
+     - 7
+     - 1008
+   * - Model, typical and slow_hot (model_order2 bench, commit 70036a0)
+     - 1
+     - 16
+     - 1023
+   * - Loop equations, reset 1 mV above the threshold (``make sweep``)
+     - 1
+     - 16
+     - 1023
+
+With a first decision of 0, a full-scale input gives every later decision 1 and
+S = M (M - 1)/2 - (M - 1), which is code 1008 (4080 in the 12-bit mode). At 0% the
+loop then rests on the threshold, and the sensor's noise lets a single decision
+through now and then (7 at typical). With a first decision of 1 the codes are 16
+and full code. Which one occurs depends on the offsets of the adder and the
+comparator and on the state that the reset gates leave, so it varies with the
+corner and the part. The mode is therefore specified from 10 to 90% of supply,
+where every code of both mode lengths came within 0.6 LSB of ideal on transistors,
+and its linearity is judged on ramps inside that range (O2 in doc/design_review.rst).
 
 Rows of the second-order mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -724,37 +759,123 @@ Rows of the second-order mode
      - Where
      - Source
      - Run
-@@ROWS@@
+   * - adc10_order2_code_error_typical
+     - at most 2 LSB
+     - 0.6 LSB
+     - typical, 10% and 90% (codes 103, 512, 921)
+     - extraction
+     - CI
+   * - adc10_order2_code_error
+     - at most 2 LSB
+     - 0.6 LSB
+     - slow_hot, fast_cold and slow_cold at 90% (921 at each)
+     - extraction
+     - CI
+   * - modulator_power_order2
+     - at most 0.7 mW
+     - 0.436 mW
+     - typical, 50%
+     - extraction
+     - CI
+   * - model_order2_agreement
+     - at most 0.5 LSB
+     - 0.020 LSB
+     - typical, 90%
+     - model against extraction
+     - CI
+   * - model_order2_inl
+     - at most 1 LSB of 12 bits
+     - 0.324 LSB
+     - slow_hot, code 1033, ramp from 10 to 90%
+     - model
+     - CI
+   * - ota2_phase_margin
+     - at least 60 deg
+     - 74.5 deg
+     - fast_cold, reset
+     - extraction
+     - CI
+   * - stage2_step_ratio
+     - 0.11875 to 0.13125
+     - 0.1239
+     - slow_hot (0.1239 to 0.1242 over the corners)
+     - extraction
+     - CI
+   * - adder_decision
+     - 0 wrong decisions
+     - 0
+     - every corner, x1 = +/-0.45 V, x2 = -/+0.188 V
+     - schematic
+     - CI
+   * - decision_overshoot
+     - at most 100 mV
+     - 29.6 mV
+     - slow_cold
+     - schematic
+     - CI
+   * - stage2_reset_parked
+     - held (1)
+     - 1
+     - every corner
+     - schematic
+     - CI
 
-@@ROWS_NOTE@@
+CI is the run of commit 57632a9 named under Results. Extraction means that
+stage 1 and stage 2, both instances of the integrator cell, run on its extraction,
+and the other cells on their schematics. The residue-resolved values of the
+typical runs were 102.482, 512.080 and 921.681 LSB on transistors (ideal 102.4,
+512 and 921.6) and 0.008 to 0.020 LSB less in the model. The model's 12-bit SNDR
+on a -3 dBFS 200 Hz sine with the sensor's noise is 71.4 dB at slow_hot (printed,
+no row). Under the planted fault that swaps the transfer sampler's phases
+(tests/faults/transfer_phase_swap.patch) stage2_step_ratio reads -0.1237 to
+-0.1243, and the fault check of the CI caught it at every corner.
 
-.. list-table:: 12-bit mode on transistors (``make order2_12bit``, table in doc/order2_12bit_codes.txt)
+.. list-table:: 12-bit mode on transistors at typical (``make order2_12bit`` on commit 42a9d85, table in doc/order2_12bit_codes.txt)
    :header-rows: 1
 
    * - Input
      - Ideal
      - Code
-@@CODES12@@
+   * - 10%
+     - 409.6
+     - 410
+   * - 50%
+     - 2048
+     - 2048
+   * - 90%
+     - 3686.4
+     - 3687
 
-The 12-bit mode has no transistor row, because three runs of 531 clocks would
-double the CPU time of CI. Its linearity and noise come from the model.
+The 12-bit mode has no transistor row, because three runs of about 530 clocks
+would add some 45 CPU-minutes to CI. Its linearity and noise come from the model,
+and the plots below from ``make plots`` on commit 57632a9 (the plots run).
 
 .. image:: inl12_order2.png
 
 The 12-bit INL from a ramp inside 10 to 90% of supply, 13824 conversions (4.2 a
 code), endpoint fit between the ramp's own end codes, with block parameters of
-slow_hot. Every code edge is placed to within 0.24 LSB by the ramp's step.
+slow_hot. Every code edge is placed to within 0.24 LSB by the ramp's step, and
+the worst INL is 0.324 LSB at code 1033.
 
 .. image:: spectrum12_order2.png
 
 A -3 dBFS, 200 Hz sine in the 12-bit mode, 1024 codes at 5543 S/s with the
-sensor's noise and kT/C, windowed with a 4-term Blackman-Harris.
+sensor's noise and kT/C, windowed with a 4-term Blackman-Harris. The SNDR is
+71.4 dB. An ideal 12-bit quantiser gives 71.0 dB at -3 dBFS, and a record of 1024
+codes estimates the noise power to a few tenths of a dB, so the mode is as good as
+its quantisation.
 
 Limits of this release
 ----------------------
 
-- The sampler, DAC, comparator and clock generator are not drawn, and the logic
-  is placed and routed on its own. There is no top-level layout.
+- The sampler, DAC, comparator, clock generator, transfer sampler, adder and
+  bias mirror are not drawn, and the logic is placed and routed on its own. There
+  is no top-level layout. Stage 2 is the drawn integrator cell.
+- The second-order modes are specified from 10 to 90% of supply. At the ends of
+  the supply their codes depend on the first decision after reset (Second-order
+  mode, above). Their 12-bit mode runs on transistors outside CI
+  (``make order2_12bit``), and the model's stage 2 settles against the integrator
+  cell's own load without the adder's plate.
 - ngspice's devices are silent in transient, so the transistor runs carry the
   sensor's noise alone. The model adds kT/C of Cs.
 - The model takes the comparator's offset from nominal devices (no mismatch) and
@@ -767,9 +888,11 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI took 25.3 minutes on 8 cores and 142.0 CPU-minutes with one stalled run
-  rerun (131.6 in the CI before it, with none), within the aim of 30 minutes and
-  about 71 minutes of CI's 120 on a 2-core machine (doc/timing.rst). The 14 adc8
-  runs and the three adc10 runs hold most of it.
+- CI took 42.0 minutes on 8 cores and 245.1 CPU-minutes, with two stalled runs
+  rerun, one of them adc10 at 50% (doc/timing.rst). That misses the aims of 30
+  minutes on 8 cores and 220 CPU-minutes, which would fit a 2-core machine's 120
+  minutes. Stage 2 sits in every whole-ADC run, and a clock costs about 1.3 times
+  as much as without it after the cuts in doc/timing.rst. The 12 adc8 runs and the
+  three adc10 runs hold most of it.
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),
   not the kit's newer ones.

@@ -418,7 +418,8 @@ clock generator. The mode was then built with each fix in place.
        (tests/faults/transfer_phase_swap.patch). Cx2 then charges from out1 while
        its top plate sits on sum2, x2[n+1] = x2[n] - a2 x1[n+1], and the loop runs
        away (844 LSB of 10 bits in the equations).
-     - Row stage2_step_ratio, which reads -0.124 under the fault at typical. The
+     - Row stage2_step_ratio, which reads -0.1237 to -0.1243 under the fault at
+       every corner (fault check of the CI of commit 57632a9). The
        sweep's swapped case and tests/test_second_order.py (the sign of the step).
    * - O4
      - 12 runs of about 147 clocks and 3 of about 531 would add about 233
@@ -430,7 +431,10 @@ clock generator. The mode was then built with each fix in place.
        the model. A timed slice with stage 2 present found a first-order clock 1.55
        times as dear, and the whole-ADC runs were made cheaper until CI fit again
        (doc/timing.rst, "Stage 2 in every run").
-     - CI wall and CPU time in doc/timing.rst.
+     - CI wall and CPU time in doc/timing.rst. The CI of commit 57632a9 took 42.0
+       minutes and 245.1 CPU-minutes on 8 cores with two stalled runs rerun, so
+       both aims are still missed (about 234 CPU-minutes and 31 minutes without
+       the adc10 stall).
    * - V5
      - The down-shifter's output overshoots the logic supply. In the slice at
        typical the decision net swings from -0.34 V to 1.45 V at bit changes
@@ -439,7 +443,7 @@ clock generator. The mode was then built with each fix in place.
      - low
      - bit_b is driven by a 10 um long inverter, so its edge is slow, and 25 fF
        of MIM on decision holds the net while neither output device conducts.
-       The worst overshoot is now 30 mV (slow_cold) with the decision 4 to 7 ns
-       later.
+       The worst overshoot is now 29.6 mV (slow_cold, CI of commit 57632a9) with
+       the decision 4 to 7 ns later.
      - Row decision_overshoot (at most 100 mV, every corner), printed by the
        clock generator's bench with decision_max_v and decision_min_v.

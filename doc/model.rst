@@ -114,7 +114,7 @@ each step has the sign we want. The slew rate is read between 80% and 40% of the
 distance from the kick to the settled value, and τ from the last crossings of 30
 mV and 3 mV of error.
 
-.. list-table:: Block parameters at slow_hot, extracted OTA and integrator, from ``signoff sim signoff/vasil_count.toml model --corner slow_hot`` on the working tree of 2026-12-25
+.. list-table:: Block parameters at slow_hot, extracted OTA and integrator, from the model bench of the CI of commit 57632a9
    :header-rows: 1
 
    * - Parameter
@@ -128,15 +128,15 @@ mV and 3 mV of error.
    * - step gain against a (g before the finite-gain share is taken out)
      - 0.993
    * - k
-     - 0.135
+     - 0.125
    * - SR down, up
-     - 13.7, 13.9 V/us
+     - 12.6, 12.7 V/us
    * - τ
-     - 18.2 ns
+     - 19.5 ns
    * - T
-     - 165.5 ns
+     - 165.3 ns
    * - reset state, release state
-     - 0.16 mV, 0.55 mV
+     - 0.10 mV, 0.45 mV
    * - V_os
      - 0.09 mV
    * - V_cmp
@@ -145,14 +145,17 @@ mV and 3 mV of error.
      - 1.7 ns
 
 With these values the largest step (about 1.0 V from the kick at 3.0 V) slews for
-about 58 ns and settles for about 107 ns, nearly 6 τ, so the shortfall is under
-1 mV and Ci keeps a fifth of it.
+about 60 ns and settles for about 105 ns, 5.4 τ, so the shortfall is about 1 mV
+and Ci keeps a fifth of it. Stage 2's sampler and the adder, which load out1 in
+the bench as in the modulator, slowed the slew from 13.7 V/us and stretched τ from
+18.2 ns.
 
 The comparator and comparator_offset decks add about 6 CPU seconds (2.4 and 3.7 s
 at slow_hot, run by hand with that run's header and netlist) to every run that
 takes block parameters, the model bench and each adc8 run. All four block
-simulations together took 90 CPU seconds in the adc8 run at typical below, most
-of it in the phase-2 steps.
+simulations together took 90 CPU seconds in the adc8 run at typical below, most of
+it in the phase-2 steps, and 40 to 48 CPU seconds in the adc8 runs of the CI of
+commit 57632a9, with phase 2 stretched to 1 us and 1 ns steps.
 
 Records and figures
 -------------------
@@ -283,6 +286,12 @@ state (0.5 mV). All three sit within 0.012 LSB, so the edge is the right one.
      - 128.0258
      - 128.0139
      - 0.0120
+
+These runs were made before stage 2 was added. In the CI of commit 57632a9, with
+stage 2 parked in every run and its sampler and the adder loading out1, the
+transistors gave 25.6228, 128.0170 and 230.4122 at typical and the model 0.006 to
+0.012 LSB less, and the worst difference over the 12 runs was 0.0283 LSB
+(fast_cold, 90%).
 
 Note that the transistors themselves sit within 0.03 LSB of the ideal loop here
 (an ideal model gives 128.0000 at 50%), so at 0.25 LSB the row catches errors in

@@ -1,9 +1,11 @@
 Simulation time
 ===============
 
-The whole-ADC deck holds about 200 PSP103 devices, the logic in d_cosim and the
-bench's standard cells. `make slice` runs it for 36.25 clocks at the typical corner
-(supply ramp, reset, synchroniser and 20 counting clocks) and prints the CPU time of
+The whole-ADC deck holds about 210 PSP103 devices with stage 2, the logic in
+d_cosim and the clock's standard-cell buffer. `make slice` runs it for 31.25 clocks
+at the typical corner (supply ramp, 3 clocks of reset_n, synchroniser and 20
+counting clocks; 36.25 with the 8 clocks of reset_n of the tables below it) and
+prints the CPU time of
 the whole command, the reruns, and from ngspice's ``rusage all`` the accepted and
 rejected timepoints a clock and the Newton iterations a timepoint. After a rerun the
 counts are those of the last run, while the CPU time covers every run.
@@ -459,6 +461,12 @@ machine load). A second-order 10-bit run at typical with its model took 344 to 3
 (commit 0c7c1e8, four at once), and one at a corner without the model about
 250 s.
 
+``make reference CORNER=typical VIN=0.1`` on commit 57632a9 compared the bench's
+slice with its tight run: all 29 decisions and the count agreed, and the largest
+residue difference was 0.102 mV, just over the check's own 0.1 mV (0.036 mV on the
+merged extraction before stage 2). No row reads it, and 0.1 mV on x1 is about
+1e-4 LSB of 8 bits.
+
 The bench time-outs follow from the slice at three reruns' worth: a first-order
 clock costs at most about 1.6 CPU s and a second-order one about 1.7, so adc10
 keeps 100 minutes (1042 clocks), adc8 and adc8_ends 40 (266), adc10_order2 and
@@ -467,6 +475,83 @@ slices 10 and model_order2 15 (6.4 measured).
 
 CPU budget of CI
 ----------------
+
+The whole ``.ci/run`` on a clean clone of commit 57632a9, with a copy of the
+shared folder beside it, an empty HOME and CI=true, took 41 min 59 s of wall time
+on 8 cores and 245.1 CPU-minutes (243.2 user and 1.9 system, from ``time``). Every
+configuration ended SIGNOFF PASS, with 42 spec items and 6 planted faults in the
+main configuration. That misses both aims of the second-order mode, 30 minutes on
+8 cores and 220 CPU-minutes, which is what fits CI's 120 minutes on a 2-core
+machine.
+
+Two of the 26 whole-ADC runs stalled and passed on their 3 ns rerun. adc10 at 50%
+stalled at 135.3 us of its 365 us, so 10.5 minutes of work were thrown away, and its
+rerun with the smaller step took longer than the first run would have. That run
+ended 11 minutes after the other two adc10 runs and set the end of the spec check
+(2240 s), and the fault check (258 s) came after it. adc8_ends at 0% stalled early
+and cost little. Without the adc10 stall (687 s more than its neighbours) the CI would
+have taken about 234 CPU-minutes and 31 minutes.
+
+.. list-table:: Runs of the CI of commit 57632a9, wall time from the first to the last file of each run folder
+   :header-rows: 1
+
+   * - Run
+     - Count
+     - Wall time of one
+     - Minutes in all
+   * - adc10 at 10, 50 and 90%, typical
+     - 3
+     - 1545, 2237 (rerun once) and 1552 s
+     - 89
+   * - adc8 at the four corners, with block simulations (40 to 48 CPU s) and model
+     - 12
+     - 415 to 518 s
+     - 94
+   * - adc8_ends at 0 and 100%, no model
+     - 2
+     - 416 (rerun once) and 377 s
+     - 13
+   * - adc10_order2 at 10, 50 and 90%, typical, with block simulations (71 to 80
+       CPU s) and model
+     - 3
+     - 257 to 266 s
+     - 13
+   * - adc10_order2_corner at 90%, slow_hot, fast_cold and slow_cold
+     - 3
+     - 176 to 197 s
+     - 9
+   * - model and model_order2 at slow_hot
+     - 2
+     - 296 and 328 s
+     - 10
+   * - clock_generator, four corners and the crossing
+     - 5
+     - about 80 s
+     - 7
+   * - flow, on two cores
+     - 1
+     - 178 s
+     - 3
+   * - fault check
+     - 1
+     - 258 s
+     -
+
+The whole-ADC runs took 1.4 to 1.7 times their wall time in the CI of commit
+ffcf71c (adc8 1.41 and adc10 1.66 times), more than the 1.29 that the pairwise
+slice measured. A slice alone took 44.5 CPU s against 32.9 s for the deck without
+stage 2 (1.35), and with eight copies running at once 48.3 against 35.5 s (1.36),
+so contention does not explain the rest. The cuts in "Stage 2 in every run" took
+it from 1.55 to about 1.3 on the slice. What is left for the aims is another cut
+of the same size. Two candidates were not tried, because CI was to run once on the
+finished sources: the clock generator's bench steps at 0.1 ns for 5.1 us in each
+of its five runs (7 minutes in this CI), and the model's block benches run at the
+configuration's reltol of 1e-4 in every adc8 run (9 minutes in all). Neither the 30-minute aim nor
+the 220 CPU-minutes is met by this landing, and both are listed in the datasheet's
+limits.
+
+The CI before stage 2
+~~~~~~~~~~~~~~~~~~~~~
 
 The whole ``.ci/run`` on a clean clone of commit ffcf71c, with a copy of the
 shared folder beside it, an empty HOME and CI=true, took 25 min 18 s of wall time

@@ -37,34 +37,53 @@ project's own rows too, and names the run behind each figure.
 |---|---|---|---|---|
 | adc10_code_error_typical | at most 4 LSB | 0.6 LSB | typical, 10% (codes 103, 512, 921) | extraction |
 | adc8_code_error | at most 2 LSB | 0.4 LSB | every corner, 10% and 90% (codes 26, 128, 230) | extraction |
-| modulator_power | at most 0.7 mW | 0.350 mW | typical, 50% | extraction |
+| modulator_power | at most 0.7 mW | 0.353 mW | typical, 50% | extraction |
 | ota_dc_gain | at least 60 dB | 75.7 dB | slow_hot | extraction |
 | ota_phase_margin | at least 60 deg | 71.9 deg | fast_cold, reset | extraction |
 | ota_offset | within 13 mV (mean +/- 3s of 20) | -7.6 to 7.3 mV | typical | extraction |
 | model_agreement | at most 1 LSB | 0 LSB | typical, 10, 50 and 90% | model against extraction |
 | model_inl | at most 1 LSB | 0.056 LSB | slow_hot | model |
-| model_sndr (stretch) | at least 54 dB | 58.8 dB | slow_hot, -3 dBFS 200 Hz | model |
+| model_sndr (stretch) | at least 54 dB | 58.7 dB | slow_hot, -3 dBFS 200 Hz | model |
 | model_dnl (stretch) | at most 0.5 LSB | 0.025 LSB | slow_hot, transitions to 1/256 LSB | model |
 | logic_bench | 0 failures | 0 | Icarus, around the model | RTL |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_routing | 0 | 0 | after detailed routing | OpenROAD |
-| logic_setup_slack | at least 0 ns | 9.23 ns | slow, 5% derate | OpenROAD |
-| logic_hold_slack | at least 0 ns | 0.109 ns | fast, 5% derate | OpenROAD |
-| logic_power (stretch) | reported | 10.1 uW | typical, 1.2 V | OpenROAD |
+| logic_setup_slack | at least 0 ns | 9.09 ns | slow, 5% derate | OpenROAD |
+| logic_hold_slack | at least 0 ns | 0.111 ns | fast, 5% derate | OpenROAD |
+| logic_power (stretch) | reported | 34 uW | typical, 1.2 V | OpenROAD |
 
-The project's own rows are in doc/datasheet.rst. Among them, model_residue_agreement
-compares the model with the transistors on codes resolved by the integrator output
-at the load edge (worst 0.015 LSB against 0.25 LSB), and three rows from
-layout/centroid.py hold the drawn OTA's common centroid (pair and mirror centroids
-0 um, no metal over the input pair's gates).
+The second-order modes have rows of the project's own, with the same sources:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| adc10_order2_code_error_typical | at most 2 LSB | 0.6 LSB | typical, 10, 50 and 90% (codes 103, 512, 921) |
+| adc10_order2_code_error | at most 2 LSB | 0.6 LSB | slow_hot, fast_cold, slow_cold at 90% (921) |
+| modulator_power_order2 | at most 0.7 mW | 0.436 mW | typical, 50% |
+| model_order2_agreement | at most 0.5 LSB | 0.020 LSB | typical, residue-resolved |
+| model_order2_inl | at most 1 LSB of 12 bits | 0.324 LSB | slow_hot, ramp from 10 to 90% |
+| ota2_phase_margin | at least 60 deg | 74.5 deg | fast_cold, reset |
+| stage2_step_ratio | within 5% of 1/8 | 0.1239 | slow_hot |
+| adder_decision | 0 wrong decisions | 0 | every corner |
+| decision_overshoot | at most 100 mV | 29.6 mV | slow_cold |
+
+The 12-bit second-order mode gave 410, 2048 and 3687 on transistors at typical
+for 10, 50 and 90% of supply (ideal 409.6, 2048, 3686.4; `make order2_12bit`), and
+the model's 12-bit SNDR is 71.4 dB at slow_hot. The other rows of the project's own
+are in doc/datasheet.rst. Among them, model_residue_agreement compares the model
+with the transistors on codes resolved by the integrator output at the load edge
+(worst 0.028 LSB against 0.25 LSB), and three rows from layout/centroid.py hold the
+drawn OTA's common centroid (pair and mirror centroids 0 um, no metal over the
+input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-ffcf71c, which took 25.3 minutes and 142.0 CPU-minutes (user plus system) on 8
-cores. All three configurations ended SIGNOFF PASS, signoff/pending is empty, each
-of the seven planted faults was caught, and one whole-ADC run (adc8 at fast_cold
-and 90%) was rerun after a stall. The drawn
-cells are simulated on the project's own extraction with parallel fingers merged,
-adopted after a side-by-side run against the per-finger one (doc/integrator.rst).
+57632a9 unless it names another run. All three configurations ended SIGNOFF PASS,
+signoff/pending is empty, and each of the eight planted faults was caught. CI took
+42.0 minutes and 245.1 CPU-minutes (user plus system) on 8 cores, with two
+whole-ADC runs rerun after a stall, which misses the aims of 30 minutes and 220
+CPU-minutes (doc/timing.rst). Stage 2 sits in every whole-ADC run, parked in the
+first-order modes, and makes each clock about 1.3 times as dear. The drawn cells
+are simulated on the project's own extraction with parallel fingers merged
+(doc/integrator.rst).
 
 ## Use
 
