@@ -699,8 +699,9 @@ circuits were built (``make sweep``, table in doc/second_order_sweep.txt). The
 worst residue is 0.28 LSB of 10 bits at M = 128 and 0.08 LSB of 12 bits at M = 512,
 with |x1| at most 0.68 V and |x2| at most 0.42 V at vdda 3.0 V (0.81 and 0.51 V at
 3.6 V). A 10 mV comparator offset, 46 dB in both OTAs or 7 mV in the second OTA
-each move the 10-bit residue to at most 0.40 LSB. The mode's range is 10 to 90% of
-supply, because x2 reaches 0.89 V from 5 to 95%.
+each move the 10-bit residue to at most 0.40 LSB. The same equations over 5 to 95%
+of supply (analysis/second_order.py run by hand) take x2 to 0.89 V, so the mode's
+range is 10 to 90% of supply.
 
 In the first-order modes the bias mirror is off, stage 2 is held in reset with out2
 parked at vcm, and the comparator decides on x1/3, which has the sign of x1. The
