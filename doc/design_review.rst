@@ -429,8 +429,8 @@ clock generator. The mode was then built with each fix in place.
        the other corners, the 12-bit mode runs on transistors by
        ``make order2_12bit`` with its codes committed, and the 12-bit rows run on
        the model. A timed slice with stage 2 present found a first-order clock 1.55
-       times as dear, and the whole-ADC runs were made cheaper until CI fit again
-       (doc/timing.rst, "Stage 2 in every run").
+       times as dear, and the whole-ADC runs were made cheaper, to 1.29 times on
+       the slice (doc/timing.rst, "Stage 2 in every run").
      - CI wall and CPU time in doc/timing.rst. The CI of commit 57632a9 took 42.0
        minutes and 245.1 CPU-minutes on 8 cores with two stalled runs rerun, so
        both aims are still missed (about 234 CPU-minutes and 31 minutes without
