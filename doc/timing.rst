@@ -543,10 +543,15 @@ slice measured. A slice alone took 44.5 CPU s against 32.9 s for the deck withou
 stage 2 (1.35), and with eight copies running at once 48.3 against 35.5 s (1.36),
 so contention does not explain the rest. The cuts in "Stage 2 in every run" took
 it from 1.55 to about 1.3 on the slice. What is left for the aims is another cut
-of the same size. Two candidates were not tried, because CI was to run once on the
-finished sources: the clock generator's bench steps at 0.1 ns for 5.1 us in each
-of its five runs (7 minutes in this CI), and the model's block benches run at the
-configuration's reltol of 1e-4 in every adc8 run (9 minutes in all). Neither the 30-minute aim nor
+of the same size. Two candidates were measured after the CI and not adopted,
+because CI was to run once on the finished sources. The clock generator's bench
+steps at 0.1 ns for 5.1 us in each of its five runs (7 minutes in this CI). With a
+0.5 ns maximum step its fast_cold runs took 65 against 138 CPU s with every timing
+row equal within 1 ps and decision_overshoot at 23.0 against 24.7 mV. The model's
+phase-2 block bench runs at the configuration's reltol of 1e-4 in every run that
+takes block parameters. At 1e-3 it took 25.8 against 36.6 CPU s at typical, with
+every parameter within 0.4% except the release state (0.78 against 0.75 mV).
+Together they would save about 7 CPU-minutes, a quarter of what is missing. Neither the 30-minute aim nor
 the 220 CPU-minutes is met by this landing, and both are listed in the datasheet's
 limits.
 
