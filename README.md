@@ -28,8 +28,9 @@ to the bridge supply.
 Worst figure of each row of the specification over the corners that it runs at
 (typical, slow_hot, fast_cold and slow_cold at their supplies and temperatures).
 The OTA and the integrator are drawn, and every row that holds them runs on their
-extraction (capacitance only). The sampler, DAC, comparator and clock generator run
-on their schematics with estimated wire loads. signoff's table says "met on the
+extraction (capacitance only), stage 2's integrator included. The sampler, DAC,
+comparator, clock generator, transfer sampler, adder and bias mirror run on their
+schematics with estimated wire loads. signoff's table says "met on the
 schematic" for these mixed netlists. doc/datasheet.rst has every row, the
 project's own rows too, and names the run behind each figure.
 
