@@ -78,13 +78,13 @@ input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
 57632a9 unless it names another run. All three configurations ended SIGNOFF PASS,
-signoff/pending is empty, and each of the eight planted faults was caught. CI took
+no row is unmet, and each of the eight planted faults was caught. CI took
 42.0 minutes and 245.1 CPU-minutes (user plus system) on 8 cores, with two
 whole-ADC runs rerun after a stall, which misses the aims of 30 minutes and 220
-CPU-minutes (doc/timing.rst). Stage 2 sits in every whole-ADC run, parked in the
-first-order modes, and makes each clock about 1.3 times as dear. The drawn cells
-are simulated on the project's own extraction with parallel fingers merged
-(doc/integrator.rst).
+CPU-minutes (doc/timing.rst), and signoff/pending holds that as its one row.
+Stage 2 sits in every whole-ADC run, parked in the first-order modes, and makes
+each clock about 1.3 times as dear. The drawn cells are simulated on the project's
+own extraction with parallel fingers merged (doc/integrator.rst).
 
 ## Use
 
