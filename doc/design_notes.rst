@@ -391,20 +391,22 @@ Second-order stage
 
 The adder's plate switches set its gain
    With equal plate switches (1/0.45 um NMOS, 2/0.4 um PMOS) on both plates, the
-   adder read 30.3 mV at x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is
+   adder bench at typical (a scratch run on the first cut) read 30.3 mV at x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is
    24.7 mV, a gain of 1.20. The plates leave out1 and out2 on phase2 while sum
    already floats, so the switches' channel charge, which follows the plate
    voltage, stays in the sum, and on the single-unit plate it weighs twice as
    much. The out1 plate switch is now half the out2 one, so the charge scales both
    inputs alike. The gain is 0.96 to 0.98 over the corners and the weight of x1
-   against x2 is 0.494 to 0.496 (0.5 in the loop equations).
+   against x2 is 0.494 to 0.496 (0.5 in the loop equations), from the
+   adder_decision bench in the CI of commit 57632a9.
 
 A narrow mirror copy gave 38% too much current
    The first eighth copy of the reference (0.625/2 um against the 5/2 um diode)
-   put 3.45 uA into ibias2 in place of 2.5 uA, from the narrow-width shift of the
+   put 3.45 uA into ibias2 in place of 2.5 uA (a scratch run at typical), from the narrow-width shift of the
    threshold and the copy's drain sitting 1.4 V above the diode's. The copy is now
    2.5/8 um, the same W/L ratio with a width that tracks the diode and a long
-   channel, and ibias2 is 2.61 uA at typical.
+   channel, and ibias2 is 2.61 uA at typical (integrator2_loop in the CI of commit
+   57632a9).
 
 A measure of a node difference stopped the step bench
    ``meas tran ... find v(out1,vcm)`` is refused by ngspice ("no such vector").
@@ -417,8 +419,10 @@ The decision net still overshot with a slow bit_b edge alone
    39 mV, but slow_cold still rose 114 mV above its 1.08 V supply. There the
    higher thresholds leave a wider stretch of the bit_b edge in which neither
    output device conducts, and decision floats while it is kicked. A 25 fF MIM
-   capacitor on decision now holds it, and the worst of typical, fast_cold and
-   slow_cold is 35 mV, with the decision 4 to 6 ns later.
+   capacitor on decision now holds it. In the clock generator's bench (signoff
+   sim on the working tree of commit 872b449, schematic) the worst of typical,
+   fast_cold and slow_cold was 35 mV, with the decision 4 to 6 ns later, and the
+   row decision_overshoot read 29.6 mV at worst in the CI of commit 57632a9.
 
 A comparison in a control-section let was read as a redirect
    ``let held = (start > high) & (end > high)`` stopped the clock generator's bench
@@ -427,7 +431,8 @@ A comparison in a control-section let was read as a redirect
 
 Stage 2 made every first-order clock half as dear again
    With stage 2 parked in the first-order runs, the typical slice cost 1.55 times
-   the CPU of the slice without it (whole ngspice processes, median of three pairs),
+   the CPU of the slice without it (whole ngspice processes, median of three pairs,
+   the working tree of commit 9fa0785 against commit 45c6d42, doc/timing.rst),
    with the same timepoints and Newton iterations. Device evaluation is nearly all
    of a timepoint, and the modulator went from about 150 to 227 MOS. The runs were
    made cheaper where nothing is judged: KLU for the matrix, 3 clocks of reset_n
@@ -438,8 +443,9 @@ Stage 2 made every first-order clock half as dear again
 
 The sensor's noise step on the clock edge cost more, not less
    Timepoints gather after each clock edge, so the sensor's noise step was moved
-   from the middle of phase 2 onto the rising edge. The slice then took 1.6% more
-   Newton iterations (44658 against 43935) and no less CPU, so the step stays in
+   from the middle of phase 2 onto the rising edge. The typical slice of commit
+   89c2097, run by hand against the same deck with the old step, then took 1.6%
+   more Newton iterations (44658 against 43935) and no less CPU, so the step stays in
    the middle of phase 2.
 
 The stage-2 block bench kept the old clock generator's ports
@@ -449,5 +455,12 @@ The stage-2 block bench kept the old clock generator's ports
    cells landed. The bench now drives stage2_enable high and takes stage 2's reset
    from the clock generator. With the adder's 2C plate on out2 as well, the
    plate's charge at the start of phase 2 overlapped the step, and the step gain
-   read 1.073 against 0.993 on the stage2_step bench, so out2 keeps the cell's own
-   load alone.
+   read 1.073 (model_order2 at slow_hot, working tree of commit 89c2097) against
+   0.993 on the stage2_step bench, so out2 keeps the cell's own load alone.
+
+The 12-bit table named a commit that its runs did not use
+   ``make order2_12bit`` asked git for the commit after its three runs had ended,
+   by which time two more commits had been made, and the table read 70036a0-dirty
+   for runs that started on 42a9d85. The target now writes the commit into its run
+   folder before the runs start, and the table was written again from the same
+   runs.
