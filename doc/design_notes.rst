@@ -391,8 +391,8 @@ Second-order stage
 
 The adder's plate switches set its gain
    With equal plate switches (1/0.45 um NMOS, 2/0.4 um PMOS) on both plates, the
-   adder bench at typical (a scratch run on the first cut) read 30.3 mV at x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is
-   24.7 mV, a gain of 1.20. The plates leave out1 and out2 on phase2 while sum
+   adder bench at typical (a scratch run on the first cut) read 30.3 mV at
+   x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is 24.7 mV, a gain of 1.20. The plates leave out1 and out2 on phase2 while sum
    already floats, so the switches' channel charge, which follows the plate
    voltage, stays in the sum, and on the single-unit plate it weighs twice as
    much. The out1 plate switch is now half the out2 one, so the charge scales both
@@ -402,8 +402,9 @@ The adder's plate switches set its gain
 
 A narrow mirror copy gave 38% too much current
    The first eighth copy of the reference (0.625/2 um against the 5/2 um diode)
-   put 3.45 uA into ibias2 in place of 2.5 uA (a scratch run at typical), from the narrow-width shift of the
-   threshold and the copy's drain sitting 1.4 V above the diode's. The copy is now
+   put 3.45 uA into ibias2 in place of 2.5 uA (a scratch run at typical), from the
+   narrow-width shift of the threshold and the copy's drain sitting 1.4 V above
+   the diode's. The copy is now
    2.5/8 um, the same W/L ratio with a width that tracks the diode and a long
    channel, and ibias2 is 2.61 uA at typical (integrator2_loop in the CI of commit
    57632a9).
