@@ -391,14 +391,14 @@ Second-order stage
 
 The adder's plate switches set its gain
    With equal plate switches (1/0.45 um NMOS, 2/0.4 um PMOS) on both plates, the
-   adder bench at typical (a scratch run on the first cut) read 30.3 mV at
-   x1 = +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is 24.7 mV, a gain of 1.20.
-   The plates leave out1 and out2 on phase2 while sum already floats, so the switches' channel charge, which follows the plate
-   voltage, stays in the sum, and on the single-unit plate it weighs twice as
-   much. The out1 plate switch is now half the out2 one, so the charge scales both
-   inputs alike. The gain is 0.96 to 0.98 over the corners and the weight of x1
-   against x2 is 0.494 to 0.496 (0.5 in the loop equations), from the
-   adder_decision bench in the CI of commit 57632a9.
+   adder bench at typical (a scratch run on the first cut) read 30.3 mV at x1 =
+   +0.45 V and x2 = -0.188 V, where (x1 + 2 x2)/3 is 24.7 mV, a gain of 1.20. The
+   plates leave out1 and out2 on phase2 while sum already floats, so the switches'
+   channel charge, which follows the plate voltage, stays in the sum, and on the
+   single-unit plate it weighs twice as much. The out1 plate switch is now half the
+   out2 one, so the charge scales both inputs alike. The gain is 0.96 to 0.98 over
+   the corners and the weight of x1 against x2 is 0.494 to 0.496 (0.5 in the loop
+   equations), from the adder_decision bench in the CI of commit 57632a9.
 
 A narrow mirror copy gave 38% too much current
    The first eighth copy of the reference (0.625/2 um against the 5/2 um diode)
