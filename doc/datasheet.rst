@@ -164,7 +164,8 @@ Blocks
      - C (1 unit) from out1 and 2C (2 units) onto the comparator's input, plates and
        sum at vcm on phase1_late, plates on out1 and out2 in phase 2
    * - bias_mirror
-     - A quarter of the 10 uA reference for the second OTA (2.61 uA at typical),
+     - A quarter of the 10 uA reference for the second OTA (2.61 uA at typical in
+       integrator2_loop, CI of commit 57632a9),
        off with out2 parked at vcm in the first-order modes
    * - modulator
      - Wiring of the cells, with stage 2 a second instance of the integrator
