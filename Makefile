@@ -104,7 +104,8 @@ reference: python rtl layout
 	    --out build/reference/$(CORNER)_$(VIN)
 
 # The drawn cells' configurations are light and finish within minutes, so they run beside
-# the main one, which takes every core.
+# the main one, which takes every core. One run a core: with more runs than cores each
+# whole-ADC run would take several times its time and could reach its bench's time-out.
 test: python rtl layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
@@ -113,7 +114,7 @@ test: python rtl layout
 	    name=$$(basename $$config .toml); \
 	    (signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
 	done; \
-	signoff run -j 8 $(MAIN_CONFIG) || status=1; \
+	signoff run -j $$(nproc) $(MAIN_CONFIG) || status=1; \
 	wait; \
 	for config in $(SIDE_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

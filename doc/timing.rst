@@ -555,6 +555,205 @@ Together they would save about 7 CPU-minutes, a quarter of what is missing. Neit
 the 220 CPU-minutes is met by this landing, and both are listed in the datasheet's
 limits.
 
+Three attempts at the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first attempt is the landing above: the cuts of "Stage 2 in every run", which
+brought the slice from 1.55 to about 1.3 times the cost of a clock without stage 2,
+and a CI of 245.1 CPU-minutes and 42.0 minutes.
+
+The second and third attempts ran on the sources of commit 833773b, whose circuits
+and benches are those of 57632a9, each with one option of the whole-ADC deck
+changed. The slice is the deck that ``signoff sim signoff/vasil_count.toml
+adc_slice --corner typical`` wrote (31.25 clocks at 50% of supply), run as a whole
+ngspice process from a copy of its folder, three or four decks at once; the
+reference check is ``make reference`` at typical and slow_cold with 10, 50 and 90%
+of supply. For the trapezoidal candidates the reference deck named gear
+explicitly, so every candidate was compared with the same tight gear run.
+
+.. list-table:: Options of the whole-ADC deck on the typical slice
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+     - Accepted
+     - Rejected
+     - Iterations
+   * - The bench (gear, reltol 1e-3, xtrtol 7)
+     - 38.0, 38.6
+     - 8,950
+     - 2,340
+     - 43,935
+   * - Trapezoidal rule
+     - 27.2
+     - 6,472
+     - 1,390
+     - 33,063
+   * - Trapezoidal rule, xmu 0.4
+     - 27.3
+     - 6,438
+     - 1,290
+     - 32,234
+   * - xtrtol 10
+     - 32.9
+     - 7,893
+     - 2,038
+     - 38,921
+   * - itl4 30
+     - 38.1
+     - 8,950
+     - 2,340
+     - 43,935
+   * - maxord 3
+     - 40.6
+     - 8,950
+     - 2,340
+     - 43,935
+   * - The sensor's noise from a B-source pwl, which sets no breakpoints
+     - 51.4 (beside the 161-clock run)
+     - 8,744
+     - 2,389
+     - 43,923
+
+itl4 30 took exactly the bench's steps, so every rejected timepoint is rejected by
+its truncation error and none by a Newton iteration that failed to converge.
+maxord 3 changed nothing either. The sensor's noise step sets two breakpoints a
+clock, and without them the slice took 2% fewer accepted timepoints and the same
+iterations. A slice of 161.25 clocks took 224.1 CPU s, 285.5 accepted timepoints a
+clock and 1.39 CPU s a clock, so a clock costs as much late in a run as in the
+slice.
+
+The second attempt was the integration method. The trapezoidal rule has a smaller
+error constant than second-order gear, so it takes larger steps for the same
+truncation error, and it took 29% less CPU. It failed the reference check.
+
+.. list-table:: Candidates against the tight reference (largest residue difference, and decisions differing away from the threshold band)
+   :header-rows: 1
+
+   * - Corner, input
+     - The bench
+     - Trapezoidal rule
+     - xmu 0.4
+     - xmu 0.3
+     - xtrtol 10
+   * - typical, 10%
+     - 0.102 mV, 0
+     - 0.284 mV, 2
+     - 0.209 mV, 0
+     - 0.251 mV, 1
+     - 0.251 mV, 0
+   * - typical, 50%
+     - 0.046 mV, 0
+     - 0.310 mV, 5
+     - 0.261 mV, 5
+     - 0.280 mV, 5
+     - 0.239 mV, 0
+   * - typical, 90%
+     - 0.165 mV, 0
+     - 0.298 mV, 1
+     -
+     -
+     - 0.316 mV, 0
+   * - slow_cold, 10%
+     - 0.181 mV, 0
+     - 0.148 mV, 2
+     -
+     -
+     - 0.051 mV, 0
+   * - slow_cold, 50%
+     - 0.124 mV, 0
+     - 0.147 mV, 3
+     -
+     -
+     - 0.116 mV, 0
+   * - slow_cold, 90%
+     - 0.179 mV, 0
+     - 0.152 mV, 1
+     -
+     -
+     - 0.070 mV, 0
+
+The trapezoidal rule, plain or damped by xmu, decided up to five strobes
+differently from the reference on residues away from the comparator's threshold,
+and its residues part by up to 0.31 mV. The third attempt was the truncation
+tolerance: xtrtol 10 took 13% less CPU and decided every strobe as the reference
+did, but its residues part by up to 0.32 mV against the bench's 0.18 mV. Both
+would trade the simulation's accuracy for its speed, and neither was taken.
+
+The bench itself now misses the check's own 0.1 mV at four of the six points, by
+up to 0.181 mV at slow_cold and 10% (0.034 to 0.117 mV on commit 5efb8a1, before
+stage 2). Every decision still agrees with the reference. No row reads the
+check, and 0.18 mV on x1 is about 2e-4 LSB of 8 bits, so the bench was left as it
+is.
+
+The same attempt measured the clock generator's bench, which steps at 0.1 ns (its
+print step, and so ngspice's maximum step) for 5.1 us, against a 0.02 ns run of the
+same deck at slow_cold, the corner of the worst decision_overshoot. Each was one
+ngspice process, four at once.
+
+.. list-table:: The clock generator's bench at slow_cold by maximum step
+   :header-rows: 1
+
+   * - Maximum step
+     - CPU s
+     - decision_overshoot
+     - decision_delay
+     - Other timing figures against 0.02 ns
+   * - 0.02 ns
+     - 247.1
+     - 30.28 mV
+     - 6.112 ns
+     -
+   * - 0.1 ns (the bench)
+     - 58.5
+     - 29.62 mV
+     - 6.105 ns
+     - within 4 ps
+   * - 0.25 ns
+     - 32.6
+     - 29.30 mV
+     - 6.071 ns
+     - within 3 ps
+   * - 0.5 ns
+     - 23.8
+     - 29.42 mV
+     - 6.062 ns
+     - within 4 ps
+
+A longer step reads decision_overshoot and decision_delay lower, and both are rows
+with a maximum, so it would save about 3 CPU-minutes of CI by reading two guarded
+figures on the low side. It was not taken.
+
+Where the floor lies
+~~~~~~~~~~~~~~~~~~~~
+
+``perf record`` of a slice put 57% of ngspice's time in PSP103's evaluation and
+17% in the pow, log and exp that it calls, so the cost is the number of device
+evaluations: devices times Newton iterations. Stage 2 holds 52 of the modulator's
+193 MOS, and the clock generator 70. The whole-ADC runs of CI are 3 adc10 runs of
+1,040 clocks, 12 adc8 runs and 2 adc8_ends runs of 272 clocks and 6 second-order
+10-bit runs of 144 clocks, 7,795 clocks in all. At the slice's 1.378 CPU s a clock
+alone (``signoff sim`` of the typical slice on commit 833773b) that is 179
+CPU-minutes. The CI of commit 57632a9 adds block simulations (about 12.8
+CPU-minutes), the model and model_order2 benches (10.4), the clock generator's
+five runs (6.7), the flow (about 6 on two cores) and the model run of the planted
+tail fault (about 4.5). That comes to 219 CPU-minutes before the small benches,
+the two drawn cells' configurations, signoff's own DRC, LVS and extraction, the
+other planted faults, contention between eight runs and any rerun. So 220
+CPU-minutes cannot be met with stage 2 parked in every run and the present run
+set. Nor can 30 minutes: the spec check's share of that work, about 214.5
+CPU-minutes, takes at least 26.8 minutes on 8 cores, and the fault check, which
+starts after it, took 4.3 minutes, about 31.1 minutes before anything else. What
+would bring both within reach is fewer device evaluations a clock: a clock
+generator with fewer devices and fewer stages in its edge chains, or a simulator
+that evaluates fewer devices at a timepoint. Neither is in this release.
+
+One change of this round is in the Makefile: the main configuration runs
+``signoff run -j $(nproc)`` in place of ``-j 8``. On 8 cores that is the same. On a
+2-core machine eight runs at once would have given each whole-ADC run a quarter
+of a core, and adc10 at about 24 CPU-minutes a run would have neared its 100-minute
+time-out.
+
 The CI before stage 2
 ~~~~~~~~~~~~~~~~~~~~~
 
