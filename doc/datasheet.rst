@@ -425,7 +425,9 @@ parameters from the extraction, the RTL, or the OpenROAD flow.
      - CI
 
 CI is the `signoff run` of `.ci/run` on a clean clone of commit 57632a9, which
-ended SIGNOFF PASS for every configuration in 42 min 0 s on 8 cores. Every
+ended SIGNOFF PASS for every configuration in 42 min 0 s on 8 cores. The CI of
+commit a05ddaf, whose circuits and benches are the same, gave every figure of this
+table again. Every
 whole-ADC run holds stage 2, parked in the first-order modes. The model rows are
 from the model bench that it ran at slow_hot, and the plots below come from
 ``make plots`` on the same commit (the plots run).
@@ -890,11 +892,15 @@ Limits of this release
   not remove it (Design notes, "The slow_cold stall at 50% of supply, three
   attempts" and "NaN in the Newton solution at a comparator decision, three more
   attempts").
-- CI took 42.0 minutes on 8 cores and 245.1 CPU-minutes, with two stalled runs
-  rerun, one of them adc10 at 50% (doc/timing.rst). That misses the aims of 30
-  minutes on 8 cores and 220 CPU-minutes, which would fit a 2-core machine's 120
-  minutes. Stage 2 sits in every whole-ADC run, and a clock costs about 1.3 times
-  as much as without it after the cuts in doc/timing.rst. The 12 adc8 runs and the
-  three adc10 runs hold most of it.
+- CI of commit a05ddaf took 35.7 minutes on 8 cores and 223.5 CPU-minutes, with
+  two stalled runs rerun (42.0 minutes and 245.1 CPU-minutes for 57632a9, whose
+  adc10 run at 50% stalled). That misses the aims of 30 minutes on 8 cores and 220
+  CPU-minutes, which would fit a 2-core machine's 120 minutes, after three recorded
+  attempts (doc/timing.rst, "Three attempts at the budget"). Stage 2 sits in every
+  whole-ADC run, and a clock costs about 1.3 times as much as without it. The spec
+  check's work fills 8 cores for at least 27 minutes before the 4.3-minute fault
+  check, and a CI without a stall would take about 217 CPU-minutes. The
+  trapezoidal rule and a looser truncation tolerance would cut it but fail the
+  tight reference check.
 - The flow uses the Liberty views of its own platform folder (revision 0.1.3),
   not the kit's newer ones.

@@ -432,9 +432,12 @@ clock generator. The mode was then built with each fix in place.
        times as dear, and the whole-ADC runs were made cheaper, to 1.29 times on
        the slice (doc/timing.rst, "Stage 2 in every run").
      - CI wall and CPU time in doc/timing.rst. The CI of commit 57632a9 took 42.0
-       minutes and 245.1 CPU-minutes on 8 cores with two stalled runs rerun, so
-       both aims are still missed (about 234 CPU-minutes and 31 minutes without
-       the adc10 stall).
+       minutes and 245.1 CPU-minutes on 8 cores with two stalled runs rerun, and
+       that of a05ddaf 35.7 minutes and 223.5 CPU-minutes with two. Both aims stay
+       missed after three recorded attempts (the cuts above, the trapezoidal rule,
+       looser tolerances and bench steps, "Three attempts at the budget"): the work
+       fills 8 cores for at least 27 minutes before the fault check, and a CI
+       without a stall would take about 217 CPU-minutes.
    * - V5
      - The down-shifter's output overshoots the logic supply. In the slice at
        typical the decision net swings from -0.34 V to 1.45 V at bit changes

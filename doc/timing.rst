@@ -375,6 +375,27 @@ through. Whether a run stalls depends on its step history,
 which any change to the circuits, the layout or the deck moves, so one clean CI does
 not show that the stall is gone.
 
+A CI started on a clean clone of commit a05ddaf was stopped after 29.7 minutes,
+when seven attempts of six whole-ADC runs had stalled: adc10 at 50% (134.6 us,
+against 135.3 us in the CI of 57632a9) and at 90% (70.9 us, and its 3 ns rerun at
+308.7 us), adc8 at fast_cold and 50% (0.276 us, and its 3 ns rerun at 10.1 us),
+adc8 at slow_cold and 50% (72.3 us), adc8 at typical and 90% (70.9 us) and
+adc8_ends at 0% (2.75 us). The adc8 and adc10 runs at typical and 90% stalled at
+the same time because the two modes run alike for their first 256 clocks. Each
+build extracts the drawn cells afresh, and Magic writes their capacitors in a
+different order from build to build, so the decks differ in the order of their
+elements, and the step histories and the stalls with them.
+
+The fast_cold stall is cheap to reproduce: the deck of that run with a 4 ns step,
+stopped at 1 us, stalls at 0.276 us in 2 CPU s, in the supply ramp with vdda at
+about 1 V. tools/osdi_nan_probe.c shows the first Newton iterate of the 4 ns
+step to 280.4 ns putting nodes of both integrators (the parked stage 2 among
+them), the transfer sampler, the DAC and the adder at 22 to 44 V, and PSP103
+returning NaN a few iterates later. It is the runaway of the design notes' "NaN in
+the Newton solution at a comparator decision", here in the OTAs while every device
+is still near cut-off rather than in the latch. ngspice's resume command after the
+stall did not move the run on.
+
 Stage 2 in every run
 --------------------
 
@@ -720,9 +741,68 @@ ngspice process, four at once.
      - 6.062 ns
      - within 4 ps
 
-A longer step reads decision_overshoot and decision_delay lower, and both are rows
-with a maximum, so it would save about 3 CPU-minutes of CI by reading two guarded
-figures on the low side. It was not taken.
+A longer step reads decision_overshoot lower, a row with a maximum, and the
+printed decision_delay up to 50 ps lower, so it would save about 3 CPU-minutes of
+CI by reading a guarded figure on the low side. It was not taken.
+
+What the third attempt changed is the Makefile's job count (below), and its CI is
+the next section.
+
+The third attempt's CI
+~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``.ci/run`` on a clean clone of commit a05ddaf, with a copy of the shared
+folder beside it, an empty HOME and CI=true, took 35 min 42 s of wall time on 8
+cores and 223.5 CPU-minutes (221.9 user and 1.6 system, from ``time``). Every
+configuration ended SIGNOFF PASS (spec 42 of 42 in 1869 s, faults 6 of 6 in
+257 s), every figure equal to the CI of 57632a9, and pytest passed 276 tests. Two
+runs stalled and passed on their 3 ns rerun: adc8 at slow_cold and 50% (at
+72.3 us, as in the stopped CI, 745 s against about 405 s for its neighbours) and
+adc8_ends at 0% (at 2.75 us, as in both earlier CIs).
+
+.. list-table:: Runs of the CI of commit a05ddaf, wall time from the first to the last file of each run folder
+   :header-rows: 1
+
+   * - Run
+     - Count
+     - Wall time of one
+     - Minutes in all
+   * - adc10 at 10, 50 and 90%, typical
+     - 3
+     - 1449, 1500 and 1404 s
+     - 72.6
+   * - adc8 at the four corners, with block simulations and model
+     - 12
+     - 403 to 466 s, and 745 s for slow_cold at 50% (rerun once)
+     - 89.7
+   * - adc8_ends at 0 and 100%, no model
+     - 2
+     - 391 (rerun once) and 363 s
+     - 12.6
+   * - adc10_order2 at 10, 50 and 90%, typical, with block simulations and model
+     - 3
+     - 266 to 269 s
+     - 13.4
+   * - adc10_order2_corner at 90%, slow_hot, fast_cold and slow_cold
+     - 3
+     - 192 to 203 s
+     - 9.8
+   * - model and model_order2 at slow_hot
+     - 2
+     - 301 and 325 s
+     - 10.4
+   * - clock_generator, four corners and the crossing
+     - 5
+     - 65 to 74 s
+     - 5.8
+   * - flow, on two cores
+     - 1
+     - 165 s
+     - 2.8
+   * - fault check
+     - 1
+     - 257 s
+     -
 
 Where the floor lies
 ~~~~~~~~~~~~~~~~~~~~
@@ -732,21 +812,26 @@ Where the floor lies
 evaluations: devices times Newton iterations. Stage 2 holds 52 of the modulator's
 193 MOS, and the clock generator 70. The whole-ADC runs of CI are 3 adc10 runs of
 1,040 clocks, 12 adc8 runs and 2 adc8_ends runs of 272 clocks and 6 second-order
-10-bit runs of 144 clocks, 7,795 clocks in all. At the slice's 1.378 CPU s a clock
-alone (``signoff sim`` of the typical slice on commit 833773b) that is 179
-CPU-minutes. The CI of commit 57632a9 adds block simulations (about 12.8
-CPU-minutes), the model and model_order2 benches (10.4), the clock generator's
-five runs (6.7), the flow (about 6 on two cores) and the model run of the planted
-tail fault (about 4.5). That comes to 219 CPU-minutes before the small benches,
-the two drawn cells' configurations, signoff's own DRC, LVS and extraction, the
-other planted faults, contention between eight runs and any rerun. So 220
-CPU-minutes cannot be met with stage 2 parked in every run and the present run
-set. Nor can 30 minutes: the spec check's share of that work, about 214.5
-CPU-minutes, takes at least 26.8 minutes on 8 cores, and the fault check, which
-starts after it, took 4.3 minutes, about 31.1 minutes before anything else. What
-would bring both within reach is fewer device evaluations a clock: a clock
-generator with fewer devices and fewer stages in its edge chains, or a simulator
-that evaluates fewer devices at a timepoint. Neither is in this release.
+10-bit runs of 144 clocks, 7,795 clocks in all. In the CI of a05ddaf their run
+folders took 198.1 minutes of wall time, block simulations and model included,
+which leaves about 25 of the 223.5 CPU-minutes for the rest of CI, and the two
+stalls cost about 6 minutes (the lost attempts and the slower reruns). A CI of
+these sources without a stall would therefore take about 217 CPU-minutes, within
+220 by about 1%, which is less than this machine's spread from run to run (the
+same slice deck took 38.0 and 44.5 CPU s at two times of this round). Every CI
+since stage 2 has had at least two stalls, and which runs stall changes with each
+build (above), so 220 CPU-minutes is met only by a build whose runs happen not to
+stall.
+
+30 minutes is out of reach with the present run set. The spec check's work, about
+218 CPU-minutes, fills 8 cores for at least 27 minutes, and the fault check, which
+starts after it, took 4.3 minutes, so about 31.6 minutes before anything else. In
+this CI the spec check took 1869 s where about 1650 s would fill the cores:
+signoff starts the benches in the configuration's order, and model_order2 (325 s),
+which sits near the end of it, started at 1542 s, after most cores had fallen
+idle. What would bring both aims within reach is fewer device evaluations a clock:
+a clock generator with fewer devices and fewer stages in its edge chains, or a
+simulator that evaluates fewer devices at a timepoint. Neither is in this release.
 
 One change of this round is in the Makefile: the main configuration runs
 ``signoff run -j $(nproc)`` in place of ``-j 8``. On 8 cores that is the same. On a

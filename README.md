@@ -77,11 +77,15 @@ drawn OTA's common centroid (pair and mirror centroids 0 um, no metal over the
 input pair's gates).
 
 Every figure is from the `signoff run` of `.ci/run` on a clean clone of commit
-57632a9 unless it names another run. All three configurations ended SIGNOFF PASS,
-no row is unmet, and each of the eight planted faults was caught. CI took
-42.0 minutes and 245.1 CPU-minutes (user plus system) on 8 cores, with two
-whole-ADC runs rerun after a stall, which misses the aims of 30 minutes and 220
-CPU-minutes (doc/timing.rst), and signoff/pending holds that as its one row.
+57632a9 unless it names another run; the CI of commit a05ddaf gave every figure
+again. All three configurations ended SIGNOFF PASS, no row is unmet, and each of
+the eight planted faults was caught. The CI of a05ddaf took 35.7 minutes and 223.5
+CPU-minutes (user plus system) on 8 cores, with two whole-ADC runs rerun after a
+stall, which misses the aims of 30 minutes and 220 CPU-minutes. After three
+recorded attempts signoff/pending holds that as its one row: with stage 2 parked
+in every whole-ADC run the work fills 8 cores for at least 27 minutes before the
+fault check, and a CI without a stall would take about 217 CPU-minutes
+(doc/timing.rst).
 Stage 2 sits in every whole-ADC run, parked in the first-order modes, and makes
 each clock about 1.3 times as dear. The drawn cells are simulated on the project's
 own extraction with parallel fingers merged (doc/integrator.rst).
