@@ -818,10 +818,10 @@ which leaves about 25 of the 223.5 CPU-minutes for the rest of CI, and the two
 stalls cost about 6 minutes (the lost attempts and the slower reruns). A CI of
 these sources without a stall would therefore take about 217 CPU-minutes, within
 220 by about 1%, which is less than this machine's spread from run to run (the
-same slice deck took 38.0 and 44.5 CPU s at two times of this round). Every CI
-since stage 2 has had at least two stalls, and which runs stall changes with each
-build (above), so 220 CPU-minutes is met only by a build whose runs happen not to
-stall.
+same slice deck took 38.0 and 44.5 CPU s, run at two times on commit 833773b).
+Every CI since stage 2 has had at least two stalls, and which runs stall moves
+from build to build (above), so 220 CPU-minutes is met only by a build whose runs
+happen not to stall.
 
 30 minutes is out of reach with the present run set. The spec check's work, about
 218 CPU-minutes, fills 8 cores for at least 27 minutes, and the fault check, which
