@@ -158,6 +158,26 @@ The logic bench tested its range cases at 0 V
    code_valid fault showed it (no pulse at a repeated code 0). The bench now checks
    that each range case has an input.
 
+Seven stalls in one CI with stage 2 parked
+   A CI of commit a05ddaf was stopped after 29.7 minutes, when six whole-ADC runs
+   had stalled, two of them on their 3 ns rerun as well. The 8-bit run at
+   fast_cold and 50% stalled at 0.276 us, in the supply ramp, and its deck stopped
+   at 1 us reproduces it in 2 CPU s. tools/osdi_nan_probe.c shows the first Newton
+   iterate of a 4 ns step putting nodes of both integrators, the parked stage 2's
+   OTA among them, and of the transfer sampler, DAC and adder at 22 to 44 V, and
+   PSP103 returning NaN a few iterates later: the runaway of the note above, here
+   while every device is near cut-off. ngspice's resume after the stall did not
+   move the run on. No fix was found; the rerun stays, and the CI that followed had
+   two stalls (Simulation time, "Stalls and reruns").
+
+The trapezoidal rule failed the tight reference
+   The trapezoidal rule took 29% less CPU on the typical slice than gear, so it was
+   tried as the whole-ADC deck's method, plain and damped with xmu 0.4 and 0.3.
+   Against the tight gear reference of ``make reference`` it decided up to five
+   strobes a slice differently on residues away from the comparator's threshold,
+   and its residues parted by up to 0.31 mV against 0.18 mV for the bench. The
+   bench keeps gear (Simulation time, "Three attempts at the budget").
+
 Comparator, sampler and DAC
 ---------------------------
 
