@@ -386,7 +386,8 @@ build extracts the drawn cells afresh, and Magic writes their capacitors in a
 different order from build to build, so the decks differ in the order of their
 elements, and the step histories and the stalls with them.
 
-The fast_cold stall is cheap to reproduce: the deck of that run with a 4 ns step,
+The fast_cold stall is cheap to reproduce: the deck of that run (extracted
+integrators, other blocks schematic) with a 4 ns step,
 stopped at 1 us, stalls at 0.276 us in 2 CPU s, in the supply ramp with vdda at
 about 1 V. tools/osdi_nan_probe.c shows the first Newton iterate of the 4 ns
 step to 280.4 ns putting nodes of both integrators (the parked stage 2 among
@@ -587,9 +588,10 @@ The second and third attempts ran on the sources of commit 833773b, whose circui
 and benches are those of 57632a9, each with one option of the whole-ADC deck
 changed. The slice is the deck that ``signoff sim signoff/vasil_count.toml
 adc_slice --corner typical`` wrote (31.25 clocks at 50% of supply), run as a whole
-ngspice process from a copy of its folder, three or four decks at once; the
-reference check is ``make reference`` at typical and slow_cold with 10, 50 and 90%
-of supply. For the trapezoidal candidates the reference deck named gear
+ngspice process from a copy of its folder, three or four decks at once. Like every
+whole-ADC deck it holds both integrators, OTAs included, as the project's merged
+extraction and the other blocks as schematics. The reference check is ``make
+reference`` at typical and slow_cold with 10, 50 and 90% of supply. For the trapezoidal candidates the reference deck named gear
 explicitly, so every candidate was compared with the same tight gear run.
 
 .. list-table:: Options of the whole-ADC deck on the typical slice
@@ -709,8 +711,8 @@ is.
 
 The same attempt measured the clock generator's bench, which steps at 0.1 ns (its
 print step, and so ngspice's maximum step) for 5.1 us, against a 0.02 ns run of the
-same deck at slow_cold, the corner of the worst decision_overshoot. Each was one
-ngspice process, four at once.
+same deck at slow_cold, the corner of the worst decision_overshoot, on the clock
+generator's schematic. Each was one ngspice process, four at once.
 
 .. list-table:: The clock generator's bench at slow_cold by maximum step
    :header-rows: 1
